@@ -2,12 +2,11 @@
 
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := ref core tia buf
-GENERATED := ref core tia
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FRAME_RUN := build/signoff/touchrx.sim.frame/spec/frame/tt
 
-.PHONY: all netlists schematics frame unit test plots clean
+.PHONY: all netlists layout frame unit test plots clean
 
 all: frame
 
@@ -19,9 +18,13 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; cat build/netlist/$*.log; exit 1; }
 
-# the generated schematics again, for the comparison with the committed ones
-schematics:
-	for cell in $(GENERATED); do python3 tools/schematic/generate.py $$cell --out build/schematic || exit 1; done
+# the drawn core, from the kit's device generators in Magic
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "$@: not written"; tail -20 build/layout/magic.log; exit 1; }
 
 frame: netlists
 	signoff sim signoff/touchrx.toml frame --corner tt
@@ -30,7 +33,7 @@ frame: netlists
 unit:
 	python3 -m pytest -q tests
 
-test: netlists schematics unit
+test: netlists layout unit
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

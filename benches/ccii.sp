@@ -1,4 +1,4 @@
-* touchrx core: CCII current gain, idle current and X impedance
+* touchrx core: CCII current gain, core current and X impedance
 
 * supplies and termination
 Vdd vdd 0 {vdd}
@@ -34,11 +34,7 @@ XDUT vdd vss xa xb y ib bal0 bal1 bal2 bal3 bal4 zp zn core
 
 .control
 op
-let idle_a = @m.xdut.xmnoa.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
-let idle_b = @m.xdut.xmnob.msky130_fd_pr__nfet_01v8_lvt[id] * 1e6
 let core = -i(vdd) * 1e6
-echo "idle_a_ua = $&idle_a"
-echo "idle_b_ua = $&idle_b"
 echo "core_ua = $&core"
 
 * current gain, electrode A driven
@@ -78,6 +74,7 @@ alter iinja ac = 1
 ac lin 1 1.6e6 1.6e6
 let zxa = mag(v(xa))
 echo "zx_a_ohm = $&zxa"
+set zx_a = $&zxa
 alter rela = 2k
 alter iinja ac = 0
 alter relb = 1e12
@@ -85,5 +82,10 @@ alter iinjb ac = 1
 ac lin 1 1.6e6 1.6e6
 let zxb = mag(v(xb))
 echo "zx_b_ohm = $&zxb"
+let zx = zxb
+if $zx_a > zxb
+  let zx = $zx_a
+end
+echo "zx_ohm = $&zx"
 .endc
 .end
