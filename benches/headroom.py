@@ -14,7 +14,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from netlist_text import NetlistError, read_netlist  # noqa: E402
+from netlist_text import NetlistError, join_continuations, read_netlist  # noqa: E402
 from trim.channel import Channel, trim_bias  # noqa: E402
 from trim.ngspice import SimulationError  # noqa: E402
 
@@ -38,37 +38,64 @@ FORCING = """iforce_a rxa 0 dc 0
 iforce_b rxb 0 dc 0"""
 
 
+# the schematic names the signal-path devices; the netlist under test may be extracted
+SCHEMATIC_CORE = "build/netlist/core.spice"
+
+
 class HeadroomError(Exception):
     pass
 
 
 def subckt_devices(netlist_text, cell):
-    """(instance, model) of every MOSFET in a subcircuit."""
+    """(instance, model, drain, gate, source) of every MOSFET in a subcircuit."""
     match = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", netlist_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
         raise HeadroomError(f"no .subckt {cell}")
     devices = []
-    for line in match.group(0).splitlines():
-        fields = line.split()
-        if len(fields) > 5 and fields[0].upper().startswith("XM") and "fet" in fields[5]:
-            devices.append((fields[0].lower(), fields[5].lower()))
+    for line in join_continuations(match.group(0)):
+        fields = line.lower().split()
+        if len(fields) > 5 and fields[0][0] in "xm" and "fet" in fields[5]:
+            devices.append((fields[0], fields[5], fields[1], fields[2], fields[3]))
     return devices
 
 
-def signal_path(netlist_text):
-    core = dict(subckt_devices(netlist_text, "core"))
+def terminals(device):
+    """Gate and the unordered diffusion pair, which an extraction keeps while renaming devices."""
+    _, _, drain, gate, source = device
+    return gate, frozenset((drain, source))
+
+
+def core_matches(netlist_text, schematic_text, base, side):
+    """Devices of the core under test that stand for one schematic device."""
+    name = f"x{base.lower()}{side}"
+    reference = [device for device in subckt_devices(schematic_text, "core") if device[0] == name]
+    if not reference:
+        raise HeadroomError(f"core schematic has no {name}")
+    wanted = terminals(reference[0])
+    found = [device for device in subckt_devices(netlist_text, "core") if terminals(device) == wanted]
+    if not found:
+        raise HeadroomError(f"no device of the core under test stands for {name}")
+    return found
+
+
+def signal_path(netlist_text, schematic_text):
     probes = []
     for base in CORE_DEVICES:
         for side in ("a", "b"):
-            name = f"x{base.lower()}{side}"
-            if name not in core:
-                raise HeadroomError(f"core has no {name}")
-            probes.append((f"xcore.{name}", core[name]))
+            for name, model, *_ in core_matches(netlist_text, schematic_text, base, side):
+                probes.append((f"xcore.{name}", model))
     for cell, instance in OTHER_CELLS.items():
-        for name, model in subckt_devices(netlist_text, cell):
+        for name, model, *_ in subckt_devices(netlist_text, cell):
             if not NOT_SIGNAL.match(name):
                 probes.append((f"{instance}.{name}", model))
     return probes
+
+
+def idle_current(session, devices, label):
+    """Drain current of the output NMOS, summed over the units an extraction splits it into."""
+    terms = [f"@m.xdut.xcore.{name}.m{model}[id]" for name, model, *_ in devices]
+    session.command(f"let hr_idle_{label} = {' + '.join(terms)}")
+    return session.vector(f"hr_idle_{label}")[0]
 
 
 def margin(session, path, model, index):
@@ -89,17 +116,21 @@ def main():
         print(f"headroom: {error.args[0]} is not set", file=sys.stderr)
         return 1
     try:
-        probes = signal_path(read_netlist(netlist))
+        netlist_text = read_netlist(netlist)
+        schematic_text = read_netlist(SCHEMATIC_CORE)
+        probes = signal_path(netlist_text, schematic_text)
+        output_nmos = {side: core_matches(netlist_text, schematic_text, "MNO", side) for side in "ab"}
         channel = Channel(header, netlist, folder, os.getcwd(), extra=FORCING)
         bias_code, _ = trim_bias(channel)
         channel.conditions(vdd, temp)
         session = channel.session
 
         session.command("op")
-        session.command("let hr_idle = @m.xdut.xcore.xmnoa.msky130_fd_pr__nfet_01v8_lvt[id]")
-        idle = session.vector("hr_idle")[0]
-        if not idle > 1e-6:
-            raise HeadroomError(f"conveyor idle current is {idle:.3g} A")
+        idle_b = idle_current(session, output_nmos["b"], "b")
+        idle = idle_current(session, output_nmos["a"], "a")
+        for value in (idle, idle_b):
+            if not value > 1e-6:
+                raise HeadroomError(f"conveyor idle current is {value:.3g} A")
 
         worst = {}
         for ratio in RATIOS:
@@ -121,7 +152,8 @@ def main():
         print(f"# {ratio} x idle: least margin {value * 1e3:.1f} mV at {path}"
               f"{'' if ratio == 1.0 else (' sourcing' if sign > 0 else ' sinking')}", file=sys.stderr)
     print(f"bias_code = {bias_code}")
-    print(f"idle_ua = {idle * 1e6:.4g}")
+    print(f"idle_a_ua = {idle * 1e6:.4g}")
+    print(f"idle_b_ua = {idle_b * 1e6:.4g}")
     print(f"idle_margin_mv = {worst[1.0][0] * 1e3:.4g}")
     print(f"margin_1p7_mv = {worst[1.7][0] * 1e3:.4g}")
     print(f"margin_3x_mv = {worst[3.0][0] * 1e3:.4g}")

@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
-"""Phase margins of the TIA's differential and common-mode loops, by Tian's probe.
+"""Phase margins of the channel's feedback loops, by Tian's probe.
 
-The probe goes into a copy of the signed-off netlist: each break moves the gate of the
-named devices onto a new node, joined to the old one by a 0 V source (voltage injection)
-with a current source on the driving side (current injection). The loop stays closed at DC
-and every load stays in place.
+The probes go into a copy of the signed-off netlist, so the loops stay closed at DC and
+every load stays in place: the TIA's differential, common-mode and servo loops, each
+conveyor's X loop, and the flipped-follower loops of the Z-mirror inputs.
 """
 
 import argparse
@@ -16,15 +15,44 @@ import sys
 
 import numpy as np
 
-from netlist_text import NetlistError, read_netlist
+from netlist_text import NetlistError, join_continuations, read_netlist
 
-# gates of the input pair carry every differential feedback path (Rf, Cf and the servo)
-DIFFERENTIAL_BREAK = {"XMIP": "p", "XMIN": "n"}
-# the CMFB amplifier drives these second-stage gates
-COMMON_MODE_BREAK = ("XMCP", "XMCN")
-GATE = 2
+# Each cut moves one terminal of the selected devices onto a probe node, joined to the old
+# node by a 0 V source (voltage injection) with a current source on the old, driving side.
+# TIA devices are chosen by name. Core devices are chosen by their nets, because the extracted
+# core renumbers its devices: a gate cut moves every gate on a net, and a diffusion cut moves
+# the terminal on one net of every device with the given gate whose other diffusion is named.
+CUTS = {
+    "dm_p": ("tia", dict(names=("XMIP",))),
+    "dm_n": ("tia", dict(names=("XMIN",))),
+    "cm": ("tia", dict(names=("XMCP", "XMCN"))),
+    "servo_p": ("tia", dict(names=("XMSIP",))),
+    "servo_n": ("tia", dict(names=("XMSIN",))),
+}
+for _side in "ab":
+    CUTS[f"x_{_side}"] = ("core", dict(gate=f"va_{_side}"))
+    CUTS[f"fvfp_{_side}"] = ("core", dict(gate="vbp", moved=f"dn_{_side}", other=f"pl_{_side}"))
+    CUTS[f"fvfn_{_side}"] = ("core", dict(gate="vbn", moved=f"dp_{_side}", other=f"ng_{_side}"))
+    CUTS[f"zdiode_{_side}"] = ("core", dict(gate="vbp", moved=f"cpd_{_side}", other=f"ql_{_side}"))
 
-DECK = """touchrx loops: Tian probes in the TIA at panel = {panel}
+INSTANCE = {"tia": "xdut.xtia", "core": "xdut.xcore"}
+
+# loop: (cut read, {cut: drive}); the differential loops drive both halves in opposition
+LOOPS = {
+    "dm": ("dm_p", {"dm_p": 1, "dm_n": -1}),
+    "servo": ("servo_p", {"servo_p": 1, "servo_n": -1}),
+    "cm": ("cm", {"cm": 1}),
+}
+for _side in "ab":
+    for _loop in ("x", "fvfp", "fvfn", "zdiode"):
+        LOOPS[f"{_loop}_{_side}"] = (f"{_loop}_{_side}", {f"{_loop}_{_side}": 1})
+
+# The base case runs at full panel load. Runs at a given panel load repeat only the loops
+# that the panel bears on, so no run repeats another.
+BASE_LOOPS = ("dm", "servo", "fvfp_a", "fvfp_b", "fvfn_a", "fvfn_b", "zdiode_a", "zdiode_b")
+PANEL_LOOPS = ("cm", "x_a", "x_b")
+
+DECK = """touchrx loops: Tian probes at panel = {panel}
 .include {header}
 .include {cells}
 .include {root}/benches/include/channel.spice
@@ -45,67 +73,75 @@ save all
 NETWORKS = """xela txa rxa electrode
 xelb txb rxb electrode"""
 
+TERMINAL = {"drain": 1, "gate": 2, "source": 3}
+
+
 class LoopError(Exception):
     pass
 
 
-def join_continuations(text):
-    logical = []
-    for line in text.splitlines():
-        if line.startswith("+") and logical:
-            logical[-1] += " " + line[1:].strip()
-        else:
-            logical.append(line)
-    return logical
+def is_mosfet(fields):
+    return len(fields) > 5 and fields[0][0].upper() in "XM" and "fet" in fields[5].lower()
 
 
-def move_gate(line, new_node):
-    fields = line.split()
-    fields[GATE] = new_node
-    return " ".join(fields)
-
-
-def insert_probes(text, subckt="tia"):
-    """The netlist with both probes inside the named subcircuit, and each break's driving node."""
-    lines = join_continuations(text)
+def subckt_span(lines, subckt):
     start = next((i for i, l in enumerate(lines) if re.match(rf"\s*\.subckt\s+{subckt}\s", l, re.IGNORECASE)), None)
     if start is None:
         raise LoopError(f"no .subckt {subckt} in the netlist")
     end = next((i for i in range(start, len(lines)) if re.match(r"\s*\.ends", lines[i], re.IGNORECASE)), None)
     if end is None:
         raise LoopError(f".subckt {subckt} has no .ends")
+    return start, end
 
-    found = set()
+
+def cut_terminals(fields, names=(), gate=None, moved=None, other=None):
+    """Terminal index of this device that the cut moves, or None."""
+    if names:
+        return TERMINAL["gate"] if fields[0].upper() in names else None
+    if fields[TERMINAL["gate"]].lower() != gate:
+        return None
+    if moved is None:
+        return TERMINAL["gate"]
+    drain, source = fields[TERMINAL["drain"]].lower(), fields[TERMINAL["source"]].lower()
+    if (drain, source) == (moved, other):
+        return TERMINAL["drain"]
+    if (drain, source) == (other, moved):
+        return TERMINAL["source"]
+    return None
+
+
+def insert_probes(text, cuts=None):
+    """The netlist with a probe at every cut, and the old (driving) node of each cut."""
+    cuts = CUTS if cuts is None else cuts
+    lines = join_continuations(text)
     driving = {}
-    common_gate = None
-    for index in range(start + 1, end):
-        fields = lines[index].split()
-        if not fields:
-            continue
-        name = fields[0].upper()
-        if name in DIFFERENTIAL_BREAK:
-            side = DIFFERENTIAL_BREAK[name]
-            old = fields[GATE]
-            lines[index] = move_gate(lines[index], f"probe_gate_{side}")
-            found.add(name)
-            driving[side] = old
-            lines.insert(end, f"vprobe_{side} probe_gate_{side} {old} dc 0 ac 0")
-            lines.insert(end, f"iprobe_{side} 0 {old} dc 0 ac 0")
-            end += 2
-        elif name in COMMON_MODE_BREAK:
-            old = fields[GATE]
-            if common_gate not in (None, old):
-                raise LoopError(f"{name} gate is {old}, the other CMFB gate is {common_gate}")
-            common_gate = old
-            lines[index] = move_gate(lines[index], "probe_gate_cm")
-            found.add(name)
-    missing = set(DIFFERENTIAL_BREAK) | set(COMMON_MODE_BREAK)
-    missing -= found
-    if missing:
-        raise LoopError(f"devices not found in {subckt}: {', '.join(sorted(missing))}")
-    lines.insert(end, f"vprobe_cm probe_gate_cm {common_gate} dc 0 ac 0")
-    lines.insert(end, f"iprobe_cm 0 {common_gate} dc 0 ac 0")
-    driving["cm"] = common_gate
+    for cut, (subckt, selection) in cuts.items():
+        start, end = subckt_span(lines, subckt)
+        node = f"probe_{cut}"
+        old_nets = set()
+        names_found = set()
+        for index in range(start + 1, end):
+            fields = lines[index].split()
+            if not is_mosfet(fields):
+                continue
+            terminal = cut_terminals(fields, **selection)
+            if terminal is None:
+                continue
+            old_nets.add(fields[terminal].lower())
+            names_found.add(fields[0].upper())
+            fields[terminal] = node
+            lines[index] = " ".join(fields)
+        missing = set(selection.get("names", ())) - names_found
+        if missing:
+            raise LoopError(f"cut {cut}: devices not found in {subckt}: {', '.join(sorted(missing))}")
+        if not old_nets:
+            raise LoopError(f"cut {cut}: no device in {subckt} matches {selection}")
+        if len(old_nets) > 1:
+            raise LoopError(f"cut {cut}: the moved terminals sit on {', '.join(sorted(old_nets))}")
+        old = old_nets.pop()
+        lines.insert(end, f"vprobe_{cut} {node} {old} dc 0 ac 0")
+        lines.insert(end, f"iprobe_{cut} 0 {old} dc 0 ac 0")
+        driving[cut] = old
     return "\n".join(lines) + "\n", driving
 
 
@@ -171,57 +207,69 @@ def run_deck(folder, deck_text):
         raise LoopError(f"ngspice failed, see {os.path.join(folder, 'loops.log')}")
 
 
-def runs():
-    """Four AC runs: each loop with voltage and then current injection."""
-    sources = [f"{kind}.xdut.xtia.{kind}probe_{side}" for kind in "vi" for side in ("p", "n", "cm")]
-    cases = [
-        ("dm_v", "p", {"v.xdut.xtia.vprobe_p": 1, "v.xdut.xtia.vprobe_n": -1}),
-        ("dm_i", "p", {"i.xdut.xtia.iprobe_p": 1, "i.xdut.xtia.iprobe_n": -1}),
-        ("cm_v", "cm", {"v.xdut.xtia.vprobe_cm": 1}),
-        ("cm_i", "cm", {"i.xdut.xtia.iprobe_cm": 1}),
-    ]
+def runs(loops):
+    """Two AC runs a loop: voltage injection, then current injection, at the cut it reads."""
+    probes = [(INSTANCE[subckt], cut) for cut, (subckt, _) in CUTS.items()]
     blocks = []
-    for name, side, drive in cases:
-        blocks += [f"alter @{source}[acmag] = {drive.get(source, 0)}" for source in sources]
-        blocks.append("ac dec 40 1k 1G")
-        # a port has no inner name, so the gate side is saved and the injection taken off
-        blocks.append(f"wrdata {name}.txt v(xdut.xtia.probe_gate_{side}) i(v.xdut.xtia.vprobe_{side})")
+    for loop in loops:
+        read, drive = LOOPS[loop]
+        path = INSTANCE[CUTS[read][0]]
+        for kind in "vi":
+            for instance, cut in probes:
+                for source in "vi":
+                    value = drive.get(cut, 0) if source == kind else 0
+                    blocks.append(f"alter @{source}.{instance}.{source}probe_{cut}[acmag] = {value}")
+            blocks.append("ac dec 40 1k 1G")
+            # a port has no inner name, so the probe side is saved and the injection taken off
+            blocks.append(f"wrdata {loop}_{kind}.txt v({path}.probe_{read}) i(v.{path}.vprobe_{read})")
     return "\n".join(blocks)
 
 
+def loop_margin(folder, loop):
+    frequency, probe1, i1 = read_complex_columns(os.path.join(folder, f"{loop}_v.txt"))
+    _, probe2, i2 = read_complex_columns(os.path.join(folder, f"{loop}_i.txt"))
+    return phase_margin(frequency, tian_loop_gain((probe1 - 1, i1), (probe2, i2)))
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Phase margins of the channel's feedback loops")
     parser.parse_args(argv)
     try:
         folder = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
         cells = os.environ["SIGNOFF_NETLIST"]
-        panel = int(float(os.environ.get("SIGNOFF_PANEL", "1")))
     except KeyError as error:
         print(f"loops: {error.args[0]} is not set", file=sys.stderr)
         return 1
+    panel_set = "SIGNOFF_PANEL" in os.environ
+    panel = int(float(os.environ.get("SIGNOFF_PANEL", "1")))
+    loops = PANEL_LOOPS if panel_set else BASE_LOOPS
     try:
-        text = read_netlist(cells)
-        probed, _ = insert_probes(text)
+        probed, _ = insert_probes(read_netlist(cells))
         probed_path = os.path.join(folder, "cells_probed.spice")
         with open(probed_path, "w") as handle:
             handle.write(probed)
         run_deck(folder, DECK.format(
             panel=panel, header=header, cells=probed_path, root=os.getcwd(),
-            networks=NETWORKS if panel else "", runs=runs()))
-        margins = {}
-        for loop in ("dm", "cm"):
-            frequency, gate1, i1 = read_complex_columns(os.path.join(folder, f"{loop}_v.txt"))
-            _, gate2, i2 = read_complex_columns(os.path.join(folder, f"{loop}_i.txt"))
-            v1, v2 = gate1 - 1, gate2
-            margins[loop] = phase_margin(frequency, tian_loop_gain((v1, i1), (v2, i2)))
+            networks=NETWORKS if panel else "", runs=runs(loops)))
+        margins = {loop: loop_margin(folder, loop) for loop in loops}
     except (LoopError, NetlistError) as error:
         print(f"loops: {error}", file=sys.stderr)
         return 1
-    print(f"dm_pm_deg = {margins['dm'][0]:.4g}")
-    print(f"dm_unity_mhz = {margins['dm'][1] / 1e6:.4g}")
-    print(f"cmfb_pm_deg = {margins['cm'][0]:.4g}")
-    print(f"cmfb_unity_mhz = {margins['cm'][1] / 1e6:.4g}")
+
+    for loop in loops:
+        print(f"# {loop}: {margins[loop][0]:.1f} deg at {margins[loop][1] / 1e6:.4g} MHz", file=sys.stderr)
+    if panel_set:
+        print(f"cmfb_pm_deg = {margins['cm'][0]:.4g}")
+        print(f"cmfb_unity_mhz = {margins['cm'][1] / 1e6:.4g}")
+        print(f"x_pm_deg = {min(margins['x_a'][0], margins['x_b'][0]):.4g}")
+    else:
+        print(f"dm_pm_deg = {margins['dm'][0]:.4g}")
+        print(f"dm_unity_mhz = {margins['dm'][1] / 1e6:.4g}")
+        print(f"servo_pm_deg = {margins['servo'][0]:.4g}")
+        print(f"servo_unity_khz = {margins['servo'][1] / 1e3:.4g}")
+        fvf = [margins[f"{loop}_{side}"][0] for loop in ("fvfp", "fvfn", "zdiode") for side in "ab"]
+        print(f"mirror_pm_deg = {min(fvf):.4g}")
     return 0
 
 

@@ -29,3 +29,14 @@ def read_netlist(path, seen=None):
             else:
                 lines.append(line)
     return "".join(lines)
+
+
+def join_continuations(text):
+    """Logical lines, with each + continuation joined to its line."""
+    logical = []
+    for line in text.splitlines():
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:].strip()
+        else:
+            logical.append(line)
+    return logical

@@ -16,7 +16,7 @@ ven en_drive supply pwl(0 {-vdd * case2} {en_at} {-vdd * case2} {en_at + 1n} 0)
 vpar_start par_start 0 {case2 ? en_at + 1n : ramp}
 
 .control
-save mon vmon#branch par_start
+save mon vmon#branch par_start xdut.tiap xdut.tian xdut.vcm xdut.vref rxa rxb
 tran 10n 160u 0 50n uic
 let imon = -i(vmon)
 let ifinal = imon[length(imon) - 1]
@@ -26,9 +26,21 @@ let t_ramp = (vecmax(tbad) - tstart) / 1e-6
 let i_ramp = ifinal * 1e6
 set ramp_time = $&t_ramp
 set ramp_final = $&i_ramp
+
+* channel state at the end: TIA output common mode against vcm, each X against vref
+let last = length(time) - 1
+let cm_ramp = abs((v(xdut.tiap)[last] + v(xdut.tian)[last]) / 2 - v(xdut.vcm)[last]) * 1e3
+let xa_ramp = abs(v(rxa)[last] - v(xdut.vref)[last]) * 1e3
+let xb_ramp = abs(v(rxb)[last] - v(xdut.vref)[last]) * 1e3
+set cm_ramp = $&cm_ramp
+set x_ramp = $&xa_ramp
+if xb_ramp > xa_ramp
+  set x_ramp = $&xb_ramp
+end
+
 alterparam case2=1
 reset
-save mon vmon#branch par_start
+save mon vmon#branch par_start xdut.tiap xdut.tian xdut.vcm xdut.vref rxa rxb
 tran 10n 80u 0 50n
 let imon = -i(vmon)
 let ifinal = imon[length(imon) - 1]
@@ -36,6 +48,21 @@ let tstart = v(par_start)[0]
 let tbad = time * (abs(imon / ifinal - 1) gt 0.02)
 let t_en = (vecmax(tbad) - tstart) / 1e-6
 let i_en = ifinal * 1e6
+let last = length(time) - 1
+let cm_en = abs((v(xdut.tiap)[last] + v(xdut.tian)[last]) / 2 - v(xdut.vcm)[last]) * 1e3
+let xa_en = abs(v(rxa)[last] - v(xdut.vref)[last]) * 1e3
+let xb_en = abs(v(rxb)[last] - v(xdut.vref)[last]) * 1e3
+let x_en = xa_en * (xa_en ge xb_en) + xb_en * (xb_en gt xa_en)
+let cm_ramp = $cm_ramp
+let x_ramp = $x_ramp
+let cm_error = cm_ramp * (cm_ramp ge cm_en) + cm_en * (cm_en gt cm_ramp)
+let x_error = x_ramp * (x_ramp ge x_en) + x_en * (x_en gt x_ramp)
+echo "cm_ramp_mv = $&cm_ramp"
+echo "cm_en_mv = $&cm_en"
+echo "x_ramp_mv = $&x_ramp"
+echo "x_en_mv = $&x_en"
+echo "cm_error_mv = $&cm_error"
+echo "x_error_mv = $&x_error"
 let t_ramp = $ramp_time
 let i_ramp = $ramp_final
 let t_ramp = t_ramp * (t_ramp gt 0)

@@ -75,24 +75,53 @@ def test_tian_probe_gives_the_return_ratio(tmp_path):
         loops.phase_margin(frequency, expected)[0], abs=0.05)
 
 
+TIA_CUTS = {cut: loops.CUTS[cut] for cut in ("dm_p", "dm_n", "cm", "servo_p", "servo_n")}
+CORE_CUTS = {cut: loops.CUTS[cut] for cut in ("x_a", "fvfp_a", "fvfp_b")}
+
+
 def test_probe_insertion_moves_only_the_named_gates():
     text = read_netlist(os.path.join(CASES, "tia_probe.spice"))
-    probed, driving = loops.insert_probes(text)
-    assert driving == {"p": "inp", "n": "inn", "cm": "cmfb"}
+    probed, driving = loops.insert_probes(text, TIA_CUTS)
+    assert driving == {"dm_p": "inp", "dm_n": "inn", "cm": "cmfb", "servo_p": "sxp", "servo_n": "sxn"}
     lines = probed.splitlines()
-    assert any(l.startswith("XMIP x1n probe_gate_p tail") and "nf=2" in l for l in lines)
-    assert any(l.startswith("XMCN outn probe_gate_cm vss") for l in lines)
+    assert any(l.startswith("XMIP x1n probe_dm_p tail") and "nf=2" in l for l in lines)
+    assert any(l.startswith("XMCN outn probe_cm vss") for l in lines)
     assert any(l.startswith("XMEB cmfb vcm") for l in lines)
-    assert "vprobe_cm probe_gate_cm cmfb dc 0 ac 0" in lines
-    assert "iprobe_n 0 inn dc 0 ac 0" in lines
+    assert any(l.startswith("XMSIN s1n probe_servo_n tails") for l in lines)
+    assert "vprobe_cm probe_cm cmfb dc 0 ac 0" in lines
+    assert "iprobe_dm_n 0 inn dc 0 ac 0" in lines
+
+
+def test_core_cuts_follow_nets_in_either_diffusion_order():
+    text = open(os.path.join(CASES, "core_probe.spice")).read()
+    probed, driving = loops.insert_probes(text, CORE_CUTS)
+    assert driving == {"x_a": "va_a", "fvfp_a": "dn_a", "fvfp_b": "dn_b"}
+    lines = probed.splitlines()
+    # every gate on va_a moves, split units included; the drain on va_a stays
+    assert sum(l.startswith("X") and " probe_x_a " in l for l in lines) == 3
+    assert any(l.startswith("X3 va_a xa et_a") for l in lines)
+    # the follower's terminal on dn moves, whichever side the extraction put it on
+    assert any(l.startswith("X4 pl_a vbp probe_fvfp_a vdd") for l in lines)
+    assert any(l.startswith("X5 probe_fvfp_b vbp pl_b vdd") for l in lines)
+    # a device on dn with another gate, and a vbp device on other nets, stay
+    assert any(l.startswith("X7 dn_a pg_a vdd") for l in lines)
+    assert any(l.startswith("X6 zp vbp cpp_a") for l in lines)
 
 
 def test_probe_insertion_fails_on_a_missing_device():
     text = read_netlist(os.path.join(CASES, "tia_probe.spice")).replace("XMCN", "XMCX")
     with pytest.raises(LoopError, match="XMCN"):
-        loops.insert_probes(text)
+        loops.insert_probes(text, TIA_CUTS)
     with pytest.raises(LoopError):
-        loops.insert_probes(text.replace(".subckt tia", ".subckt other"))
+        loops.insert_probes(text.replace(".subckt tia", ".subckt other"), TIA_CUTS)
+    split = read_netlist(os.path.join(CASES, "tia_probe.spice")).replace("XMCN outn cmfb", "XMCN outn cmx")
+    with pytest.raises(LoopError, match="cmfb"):
+        loops.insert_probes(split, TIA_CUTS)
+    core = open(os.path.join(CASES, "core_probe.spice")).read()
+    with pytest.raises(LoopError, match="x_a"):
+        loops.insert_probes(core.replace("va_a", "vx_a"), CORE_CUTS)
+    with pytest.raises(LoopError, match="fvfp_b"):
+        loops.insert_probes(core.replace("X5 dn_b vbp pl_b", "X5 dn_b vbn pl_b"), CORE_CUTS)
 
 
 def test_missing_or_garbled_result_fails(tmp_path):
