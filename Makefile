@@ -1,12 +1,13 @@
 # touchrx: netlists from xschem, the frame bench at tt, and the sign-off run
 
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON_EXE ?= /opt/eda/bin/python3
 CELLS := ref core tia buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FRAME_RUN := build/signoff/touchrx.sim.frame/spec/frame/tt
 
-.PHONY: all netlists layout frame unit test plots clean
+.PHONY: all netlists layout layout_plot frame unit test plots clean
 
 all: frame
 
@@ -25,6 +26,10 @@ build/layout/core.gds: layout/core.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "$@: not written"; tail -20 build/layout/magic.log; exit 1; }
+
+# doc/core_layout.png, through KLayout's Python module
+layout_plot: build/layout/core.gds
+	$(PYTHON_EXE) tools/plot_layout.py build/layout/core.gds doc/core_layout.png
 
 frame: netlists
 	signoff sim signoff/touchrx.toml frame --corner tt
