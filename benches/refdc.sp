@@ -6,14 +6,14 @@ rsupply supply vdd 1
 vload vload 0 {vdd}
 
 * en rises at 1 us, falls at 84 us
-ven enable 0 PWL(0 0 1u 0 1.001u {vdd} 84u {vdd} 84.001u 0)
+ven enable 0 dc {vdd} PWL(0 0 1u 0 1.001u {vdd} 84u {vdd} 84.001u 0)
 ren enable en 1k
 
 * trim: code 7 while the reference starts, then codes 0 to 15 for 4 us each from 20 us
-vbit0 bit0 0 PWL(0u {vdd} 20u {vdd} 20.001u 0 24u 0 24.001u {vdd} 28u {vdd} 28.001u 0 32u 0 32.001u {vdd} 36u {vdd} 36.001u 0 40u 0 40.001u {vdd} 44u {vdd} 44.001u 0 48u 0 48.001u {vdd} 52u {vdd} 52.001u 0 56u 0 56.001u {vdd} 60u {vdd} 60.001u 0 64u 0 64.001u {vdd} 68u {vdd} 68.001u 0 72u 0 72.001u {vdd} 76u {vdd} 76.001u 0 80u 0 80.001u {vdd})
-vbit1 bit1 0 PWL(0u {vdd} 20u {vdd} 20.001u 0 28u 0 28.001u {vdd} 36u {vdd} 36.001u 0 44u 0 44.001u {vdd} 52u {vdd} 52.001u 0 60u 0 60.001u {vdd} 68u {vdd} 68.001u 0 76u 0 76.001u {vdd})
-vbit2 bit2 0 PWL(0u {vdd} 20u {vdd} 20.001u 0 36u 0 36.001u {vdd} 52u {vdd} 52.001u 0 68u 0 68.001u {vdd})
-vbit3 bit3 0 PWL(0u 0 52u 0 52.001u {vdd} 84u {vdd} 84.001u 0)
+vbit0 bit0 0 dc {vdd} PWL(0u {vdd} 20u {vdd} 20.001u 0 24u 0 24.001u {vdd} 28u {vdd} 28.001u 0 32u 0 32.001u {vdd} 36u {vdd} 36.001u 0 40u 0 40.001u {vdd} 44u {vdd} 44.001u 0 48u 0 48.001u {vdd} 52u {vdd} 52.001u 0 56u 0 56.001u {vdd} 60u {vdd} 60.001u 0 64u 0 64.001u {vdd} 68u {vdd} 68.001u 0 72u 0 72.001u {vdd} 76u {vdd} 76.001u 0 80u 0 80.001u {vdd})
+vbit1 bit1 0 dc {vdd} PWL(0u {vdd} 20u {vdd} 20.001u 0 28u 0 28.001u {vdd} 36u {vdd} 36.001u 0 44u 0 44.001u {vdd} 52u {vdd} 52.001u 0 60u 0 60.001u {vdd} 68u {vdd} 68.001u 0 76u 0 76.001u {vdd})
+vbit2 bit2 0 dc {vdd} PWL(0u {vdd} 20u {vdd} 20.001u 0 36u 0 36.001u {vdd} 52u {vdd} 52.001u 0 68u 0 68.001u {vdd})
+vbit3 bit3 0 dc 0 PWL(0u 0 52u 0 52.001u {vdd} 84u {vdd} 84.001u 0)
 rbit0 bit0 bt0 1k
 rbit1 bit1 bt1 1k
 rbit2 bit2 bt2 1k
@@ -34,6 +34,13 @@ xdut vdd 0 en bt0 bt1 bt2 bt3 mon ib_core ib_tia ib_buf vref vcm ref
 
 .control
 save v(vdd) v(vref) v(vcm) i(vmon) i(vsupply)
+
+* the production trim reads the monitor current from an operating point, so code 7 is
+* also read that way and held against the settled transient
+op
+let ibias_op = -1e6 * i(vmon)
+set ibias_op_value = $&ibias_op
+
 tran 10n 94u 0 20n
 
 * code 7 after start-up
@@ -88,6 +95,7 @@ let step_max = vecmax(steps)
 let step_min = vecmin(steps)
 
 let ibias_ua = -1e6 * mon7
+let op_error_pct = 100 * abs($ibias_op_value - ibias_ua) / ibias_ua
 let ibias_min_ua = -1e6 * code0
 let ibias_max_ua = -1e6 * code15
 let vref_ratio = vref7 / vdd7
@@ -96,6 +104,7 @@ let ref_supply_ua = -1e6 * supply7
 let off_na = abs(1e9 * monoff)
 
 echo "ibias_ua = $&ibias_ua"
+echo "op_error_pct = $&op_error_pct"
 echo "ibias_min_ua = $&ibias_min_ua"
 echo "ibias_max_ua = $&ibias_max_ua"
 echo "step_max_pct = $&step_max"

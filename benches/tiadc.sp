@@ -27,12 +27,14 @@ csamplen samplen 0 2p
 .options sparse
 
 .control
-save outp outn bufp bufn vsupply#branch
+save vdd outp outn bufp bufn vsupply#branch
 op
 let vocm = (v(outp) + v(outn)) / 2
 let tia_ua = -i(vsupply) * 1e6
 echo "vocm_v = $&vocm"
 echo "tia_ua = $&tia_ua"
+let level = v(vdd)
+set settle_level = $&level
 
 ac dec 100 1k 100Meg
 let zt = mag(v(outp) - v(outn))
@@ -40,6 +42,8 @@ let ztbuf = mag(v(bufp) - v(bufn))
 meas ac zt_1mhz find zt at=1Meg
 meas ac ztbuf_1mhz find ztbuf at=1Meg
 meas ac zt_500k find zt at=500k
+meas ac zt_1k find zt at=1k
+set zt_1k_value = $&zt_1k
 meas ac zt_max max zt from=50k to=1.65Meg
 meas ac zt_min min zt from=50k to=1.65Meg
 let edge = zt_500k / sqrt(2)
@@ -60,5 +64,12 @@ setplot noise1
 let in_pa = inoise_spectrum * 1e12
 
 echo "in_pa = $&in_pa"
+
+* settle high shorts the servo capacitors, which lifts the 1 kHz transimpedance to near mid-band
+alter vsettle dc = $settle_level
+ac lin 1 1k 1k
+let zt_settle = mag(v(outp) - v(outn))
+let settle_db = 20 * log10(zt_settle / $zt_1k_value)
+echo "settle_db = $&settle_db"
 .endc
 .end

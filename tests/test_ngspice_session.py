@@ -32,3 +32,13 @@ def test_errors_are_raised(tmp_path):
         session.load(str(deck))
     with pytest.raises(SimulationError):
         session.command("alter nosuchdevice = 1")
+
+
+def test_session_reads_decks_as_the_sign_off_does(tmp_path):
+    # The sign-off's decks run in the kit's hsa compatibility mode; a session without it
+    # gave the reference 11% more current at code 7 (11.09 against 9.98 uA at tt).
+    deck = tmp_path / "divider.sp"
+    deck.write_text(DIVIDER)
+    session = Session(str(tmp_path / "ngspice.log"))
+    session.load(str(deck))
+    assert any("compatibility modes selected: hs a" in line.lower() for line in session.lines)

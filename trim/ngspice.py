@@ -73,8 +73,10 @@ class Session:
         if status != 0:
             raise SimulationError(f"ngSpice_Init returned {status}")
 
-        # one thread a run, also outside the sign-off environment
-        self.command("set num_threads=1")
+        # The kit's start-up settings, as the sign-off's decks get them. Without hsa
+        # compatibility a multi-finger device takes W per finger, not in total.
+        for setting in ("num_threads=1", "ngbehavior=hsa", "ng_nomodcheck", "norefvalue"):
+            self.command(f"set {setting}")
 
     def _on_text(self, text, ident, user):
         line = text.decode(errors="replace")
