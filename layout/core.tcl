@@ -532,7 +532,7 @@ set biasn {
         {XMBNU nfet_01v8_lvt 5 2 1 vbp nb vss vss}
     }
     b {
-        {XMBDN nfet_01v8_lvt 1 3.5 1 vbn vbn vss vss}
+        {XMBDN nfet_01v8_lvt 1 3 1 vbn vbn vss vss}
     }
 }
 
