@@ -62,9 +62,10 @@ DECK = """touchrx loops: Tian probes at panel = {panel}
 vtxa txa 0 0
 vtxb txb 0 0
 {networks}
+{nodesets}
 
 .control
-save all
+{saves}
 {runs}
 .endc
 .end
@@ -195,16 +196,41 @@ def phase_margin(frequency, loop_gain):
     return 180 - lag, unity
 
 
-def run_deck(folder, deck_text):
-    deck = os.path.join(folder, "loops.sp")
+def run_deck(folder, deck_text, name="loops"):
+    deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(deck_text)
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "loops.log"), "w") as log:
+    log_path = os.path.join(folder, f"{name}.log")
+    with open(log_path, "w") as log:
         log.write(result.stdout)
         log.write(result.stderr)
     if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.IGNORECASE | re.MULTILINE):
-        raise LoopError(f"ngspice failed, see {os.path.join(folder, 'loops.log')}")
+        raise LoopError(f"ngspice failed, see {log_path}")
+
+
+NODE_VALUE = re.compile(r"^([A-Za-z0-9_.\[\]]+) = (\S+)$")
+
+
+def nodesets(op_text):
+    """.nodeset lines for every circuit node of a printed operating point.
+
+    Each AC analysis solves its operating point again, and from dead this circuit needs gmin
+    stepping (about 18 s with the extracted core). Seeded with the first solution it takes
+    a few Newton steps and lands on the same point.
+    """
+    lines = []
+    for line in op_text.splitlines():
+        match = NODE_VALUE.match(line.strip())
+        if match and not match.group(1).startswith(("m.", "v.", "i.")):
+            try:
+                float(match.group(2))
+            except ValueError:
+                raise LoopError(f"operating point line unreadable: {line.strip()}")
+            lines.append(f".nodeset v({match.group(1)})={match.group(2)}")
+    if not lines:
+        raise LoopError("the operating point printed no node")
+    return "\n".join(lines)
 
 
 def runs(loops):
@@ -219,10 +245,20 @@ def runs(loops):
                 for source in "vi":
                     value = drive.get(cut, 0) if source == kind else 0
                     blocks.append(f"alter @{source}.{instance}.{source}probe_{cut}[acmag] = {value}")
-            blocks.append("ac dec 40 1k 1G")
+            blocks.append("ac dec 20 1k 1G")
             # a port has no inner name, so the probe side is saved and the injection taken off
             blocks.append(f"wrdata {loop}_{kind}.txt v({path}.probe_{read}) i(v.{path}.vprobe_{read})")
     return "\n".join(blocks)
+
+
+def saves(loops):
+    """Only the probe nodes and currents that the runs read."""
+    vectors = []
+    for loop in loops:
+        read = LOOPS[loop][0]
+        path = INSTANCE[CUTS[read][0]]
+        vectors += [f"{path}.probe_{read}", f"v.{path}.vprobe_{read}#branch"]
+    return "save " + " ".join(vectors)
 
 
 def loop_margin(folder, loop):
@@ -249,9 +285,15 @@ def main(argv=None):
         probed_path = os.path.join(folder, "cells_probed.spice")
         with open(probed_path, "w") as handle:
             handle.write(probed)
-        run_deck(folder, DECK.format(
-            panel=panel, header=header, cells=probed_path, root=os.getcwd(),
-            networks=NETWORKS if panel else "", runs=runs(loops)))
+        common = dict(panel=panel, header=header, cells=probed_path, root=os.getcwd(),
+                      networks=NETWORKS if panel else "")
+        op_path = os.path.join(folder, "op.txt")
+        run_deck(folder, DECK.format(**common, nodesets="", saves="", runs=f"op\nprint all > {op_path}"), "op")
+        if not os.path.isfile(op_path):
+            raise LoopError(f"{op_path}: no operating point")
+        with open(op_path) as handle:
+            seeds = nodesets(handle.read())
+        run_deck(folder, DECK.format(**common, nodesets=seeds, saves=saves(loops), runs=runs(loops)))
         margins = {loop: loop_margin(folder, loop) for loop in loops}
     except (LoopError, NetlistError) as error:
         print(f"loops: {error}", file=sys.stderr)

@@ -97,5 +97,146 @@ added case S1. Each fault below has been folded into the plan, and none eases a 
      - The loop NMOS devices (output MNO and follower MNF of each conveyor) are specified in
        deep n-well with bulk tied to source, and the schematic carries the estimated well
        capacitance at X. The drawn core must keep those wells and their spacing.
-     - ``ccii`` and ``headroom`` benches at ss on the schematic; the core layout row stays
-       pending until the core is drawn
+     - ``ccii`` and ``headroom`` benches at ss; LVS of the drawn core, where MNO and MNF sit
+       in deep n-well; the planted fault ``tests/faults/layout_mno_no_dnwell.patch``, which
+       LVS catches as X shorted to vss
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole channel (every block as transistors, schematic, tt, ss and ff)
+was reviewed by reading its netlists and benches and by short simulations outside CI. The
+fixes below are in the design, and none eases a limit. The runs named in the last column
+are ``signoff run signoff/touchrx.toml`` (locked corners, extracted core) and
+``signoff run signoff/crossings.toml`` (seven crossings, extracted core) unless another run
+is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - V1
+     - At ff, 1 V AC on vdd with bal_trim4 held at a fixed level gives 9.4 mV of
+       differential output (40.5 dB), because a balance pass device has the raw pin on its
+       gate and its leakage follows vdd minus the pin, in B only.
+     - serious
+     - Every trim and enable bit (bal_trim in the core, en and bias_trim in ref, settle in
+       tia) enters through two inverters on the channel's own supplies. No switch gate sees a
+       pin.
+     - ``supply`` bench: row ``supply_rejection`` (at least 60 dB at every corner, pins held
+       at fixed levels) and ``supply_rejection_mismatch`` (10 samples at tt, reported)
+   * - V2
+     - The Z-mirror inputs (MPMI 19.25 um fingers, MNMI 16.36 um) cannot share a unit with
+       their copies in a common-centroid array.
+     - serious
+     - Every Z-mirror device is W 200 (PMOS) or 170 (NMOS) in nf = 8. The 3.6% of gain that
+       the balance units now take at code 16 is made up by Rf (+3.9%).
+     - ``balance``, ``zt`` and ``reject`` benches on the extracted core; LVS of the drawn core
+   * - V3
+     - The vbn, vbp and gate shifts are I R drops with a trimmed I. XMNCFA has -7.5 mV of
+       Vds - Vdsat at three times idle at ff, 85 C, 1.89 V with res high, XMPZMB 40 mV at ss,
+       -20 C, 1.71 V with res low, XMPSA 34 mV at fs, -20 C, 1.71 V.
+     - serious
+     - lvt diodes set vbn and vbp, lvt NMOS devices with the gate at vdd make the gate
+       shifts, and the PMOS mirrors from ib run at twice the width and L = 1.25.
+     - ``headroom`` rows at the locked corners, 10 samples at ss, and the seven crossings
+   * - V4
+     - Rf and RZ are res_high_po at W = 2 um and RS at 1 um, which the kit neither models
+       nor draws; Cf, the servo capacitors and the reference's filters exceed the 30 um MIM
+       generator.
+     - serious
+     - Rf and RZ at 2.85 um and RS at 1.41 um, sized for equal resistance; every MIM over
+       30 um is an array of units (Cf 6 of 26.85 um, servo 4 of 24.42 and 21.42 um,
+       reference filters 8 of 24.92 um).
+     - ``zt`` rows at every corner and crossing; ``tiadc`` bench
+   * - V5
+     - The NMOS half of each balance transmission gate (MSPN, 10 devices) never conducts.
+     - minor
+     - Removed.
+     - ``balance`` bench at every corner (steps and range); LVS of the drawn core
+   * - V6
+     - The balance units (0.5/1.8 PMOS) are unlike the main devices, and the step spreads
+       from 0.21% at ss to 0.27% at ff.
+     - moderate
+     - The units are drawn in their own 8 by 8 common-centroid arrays with dummies, A and B
+       in a checkerboard, in the main devices' orientation.
+     - ``balance`` rows ``balance_step_max`` and ``balance_step_min`` at every corner on the
+       extracted core
+   * - V7
+     - core, ref and tia were generated grids of about 1,400 symbols, so the generator and not
+       the schematic was the source.
+     - serious for upkeep
+     - The generator and its rebuilt checks are gone. The sheets are drawn by hand with
+       titled groups, instance arrays for repeated units and the reason for each size.
+     - LVS of the drawn core against xschem/core.sch (``signoff run signoff/core.toml``)
+   * - V8
+     - The loops bench ran its base case and panel = 1 as the same circuit.
+     - minor
+     - The base case measures the loops that the panel does not bear on (differential,
+       servo, mirror inputs); the panel runs measure the common-mode and X loops.
+     - ``loops`` bench; ``tests/test_loops.py``
+   * - V9
+     - The X loop, the mirror-input follower loops and the servo loop were shown stable only
+       in a review run.
+     - moderate
+     - The loops bench breaks each of them with a Tian probe. Core devices are found by
+       their nets, so the same cuts work on the extracted core.
+     - rows ``x_loop_stability`` (panel none and full), ``mirror_loop_stability`` and
+       ``servo_stability``, at least 45 degrees at every corner and crossing
+   * - V10
+     - During design the TIA's common-mode loop had a second stable state (outputs at 1.34
+       to 1.43 V).
+     - moderate
+     - None needed beyond the first cut's CMFB range; the state is now checked.
+     - ``startup`` rows ``startup_common_mode`` (TIA output common mode within 30 mV of vcm)
+       and ``startup_x`` (each X within 10 mV of vref), after a 1 us and a 100 us ramp and
+       after en
+
+Review of the core layout plan
+------------------------------
+
+The new sections of the plan (trim pins, device sizes, core layout) were read against the
+landed netlist, with the Z-mirror units drawn by Magic's generator and 24 mismatch samples
+of the balance sweep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - L1
+     - Four two-finger units of 20 um fingers give 160 um against W 200, which LVS refuses;
+       25 um fingers in four-row arrays do not fit the core's height.
+     - serious
+     - Each Z-mirror device is nf = 8 in the schematic and four two-finger units in the
+       layout, in two rows of 20 units per type with an end dummy each side, A and B
+       alternating and the second row reversed.
+     - LVS of the drawn core (``signoff run signoff/core.toml``); ``reject`` on the extracted
+       core, 40 samples at every corner
+   * - L2
+     - Inner units of an abutted array are 22 to 27 um from a tap, against 15 um.
+     - minor
+     - Tap strips between rows, and a second strip between each PMOS row's gate contacts and
+       its gate tracks.
+     - DRC of the drawn core (KLayout deck and Magic's full rules)
+   * - L3
+     - Bit 0 is one unit and cannot be centro-symmetric in an 8 by 8 array.
+     - minor
+     - Each bit-0 unit is paired with its conveyor's dummy.
+     - ``balance`` bench on the extracted core at every corner
+   * - L4
+     - Over 24 samples at tt the largest balance step reaches 0.384%, whose half exceeds the
+       0.15% quantization budget, and the vector sum falls to about 42.7 dB.
+     - minor
+     - None needed for the 40 dB row; the stretch row shows it.
+     - ``reject`` rows ``rejection`` and ``rejection_stretch``, 40 samples at every corner on
+       the extracted core

@@ -133,3 +133,14 @@ def test_missing_or_garbled_result_fails(tmp_path):
     (tmp_path / "bad.txt").write_text("1 2 x 4 5 6\n" * 20)
     with pytest.raises(LoopError):
         loops.read_complex_columns(str(tmp_path / "bad.txt"))
+
+
+def test_nodesets_from_a_printed_operating_point():
+    text = "xdut.vref = 1.0435839869e+00\nv.xdut.xtia.vprobe_dm_p#branch = 0.0e+00\n" \
+           "m.xdut.xbuf.xm1.msky130_fd_pr__pfet_01v8_lvt#body = 1.2\nrxa = -2.5e-01\n"
+    assert loops.nodesets(text).splitlines() == [".nodeset v(xdut.vref)=1.0435839869e+00",
+                                                 ".nodeset v(rxa)=-2.5e-01"]
+    with pytest.raises(LoopError):
+        loops.nodesets("nothing here\n")
+    with pytest.raises(LoopError):
+        loops.nodesets("rxa = 1.0x\n")

@@ -78,6 +78,32 @@ across each shift resistor brings the poles back to within 1 to 2 MHz of their o
 to 96 um), which still leaves MNMI 140 mV. RBP went from 116 to 128 um to give MPDI and the
 copies room at three times idle.
 
+**Supply pickup through a balance pin.** At ff, 1 V AC on vdd with bal_trim4 held at a
+fixed level gave 9.4 mV of differential output (40.5 dB of supply rejection on the supply
+bench), because the pass devices of B's array had the raw pin on their gates and their
+leakage followed vdd minus the pin. Every bit now enters through two inverters on the core's
+own supplies, and A's twin is built the same with its inputs tied. The supply bench reads
+159 dB at ff with nominal devices.
+
+**Level shifts set by I times R.** The vbn and vbp shifts and the mirror-input gate shifts
+were a trimmed 2.5 uA through poly resistors, so they moved with the res corner while the
+devices they bias move with the MOS corner and temperature. XMNCFA fell to -9 mV of
+Vds - Vdsat at three times idle at ff, 85 C, 1.89 V with res high, and XMPZMB to 44 mV at
+ss, -20 C, 1.71 V with res low. The vbn and vbp levels now come from lvt diodes (MBDN 1/3,
+MBDP 1/1.1), so each sits one overdrive from its follower. PMOS diodes tried in place of the
+gate shifts went the wrong way (XMNKM at -21 mV at ss with res low, XMPCF at 33 mV at ff
+with res high), and a triode PMOS of the narrowest lvt width could not pass 2.5 uA at ss and
+cold. The gate shifts are now lvt NMOS devices (MNGS, MNGD, 1/1.25) with the gate at vdd.
+
+**Follower source short at fs and cold.** XMPSA had 32 mV at fs, -20 C, 1.71 V, where gn
+sits 0.14 V under vdd at three times idle and MPS had a Vdsat of 0.105 V. The PMOS mirrors
+from ib were redrawn at twice the width and L = 1.25, for 64.7 mV. L = 1 gave 68.5 mV but
+raised the core current to 628 uA through channel-length modulation.
+
+**Headroom moved with the simulator's compatibility mode.** Once the trim session read the
+kit as the decks do (see Channel), MNCF had 47 mV at the hot ff crossings. MBDN went from
+L = 3.5 to 3, which lowers dp by about 25 mV and leaves MNCF 74 mV at ff.
+
 ## Transimpedance stage (tia)
 
 **Output common-mode latch-up.** The outputs settled at 1.34 to 1.43 V with the input pair
@@ -101,6 +127,37 @@ cut from 6 to 4.8 pF.
 under large swing, and the output common mode fell 78 mV at signal peaks. Doubling the CMFB
 gain brought this to 30 to 40 mV. Differential linearity was not affected.
 
+**Rf 2% low at the kit's width.** Moving Rf from W = 2 to the kit's 2.85 um with the same
+number of squares gave 2.75 kohm instead of 2.80 kohm, because res_high_po's end resistance
+scales with 1/W (160 ohm at W = 2, 115 ohm at 2.85). Rf, RZ and RS were sized for equal
+resistance from the model instead (Rf at L = 24.87 um, which also carries the 3.9% raise for
+the core's gain change, RZ at 14.76 um, RS at W = 1.41 and L = 128.8 um).
+
+**Nets split on the hand-drawn sheets.** A drawn wire with no label gets an automatic name,
+so the input pair's bulk pins labelled tail and the wire to the tail source netlisted as two
+nets ("undriven node: tail"). Every drawn net that is also reached by name now carries a
+label, and the new netlists were compared device by device with the old ones. The servo
+MIMs drawn at rot 1 came out with their plates swapped, and are drawn at rot 3.
+
+## Core layout
+
+**Latch-up spacing in the PMOS Z array.** Magic's full rules flagged 90 places where p-diffusion
+was more than 15 um from an n-tap, because the gate tracks sat between the 25 um fingers and
+the tap above them. A second tap strip now runs between each row's gate contacts and its gate
+tracks, and the gate risers cross it on metal1.
+
+**Gate-contact metal and small pads.** The generator's diffusion offset was counted twice in
+the gate-contact height, which gave metal1 width and spacing errors, a metal3 trunk with a
+single stub was under the minimum area, and the top-plate vias of the MIMs stood 2 um from
+the plate against capm.11. The contacts now sit 0.275 um (NMOS) or 0.32 um (PMOS) above the
+diffusion, every trunk is at least 0.6 um long, and the plate vias stand 2.6 um out on a
+0.6 um metal3 pad.
+
+**Estimated loads against LVS.** The sign-off's LVS refuses ideal capacitors, and CwXA and
+CwXB (0.15 pF at each X) cannot be drawn. They left the schematic once the extracted core
+replaced it in every channel bench. The extraction gives 162 fF of wiring and well
+capacitance at each X.
+
 ## Channel
 
 **Off-grid margin thinnest at ss.** The lin bench at ss leaves 42.8 dB between the largest
@@ -110,21 +167,39 @@ off-grid energy as second-order sum products between 2 and 3 MHz and at 100 kHz,
 mirrors acting on the class-AB current. The limit is met, so no change was made, and this is
 the first margin to watch when the core is drawn.
 
+**Trim session read the kit in another mode.** The production trim, the bias bench and the
+headroom bench drive ngspice through libngspice, which read the kit without the hsa
+compatibility mode that the kit's start-up file and the sign-off's decks set. The reference
+then gave 11.09 uA at code 7 against 9.98 uA in a deck, so the bias search chose code 5 at
+tt and reported 0.09% of error where a deck measures 9.20 uA (-8%). The session now sets the
+kit's start-up settings before it loads a deck, and a unit test checks the mode. Every bias,
+rejection and headroom figure before this fix came from the other mode.
+
+**Supply pickup under mismatch.** With nominal devices the channel is symmetric and the
+supply bench reads 159 to 200 dB. Over 10 mismatch samples at tt it reads 43.9 to 65.2 dB,
+the same spread with the resistor shifts as with the diode shifts. The supply reaches both
+electrodes through vref, which is 0.58 vdd by design, so what is left is the untrimmed A-to-B
+gain mismatch acting on the vref ripple current. The row of at least 60 dB holds at every
+corner with nominal devices, and the samples are reported.
+
 ## Departures from the plan
 
 The circuit follows the plan except in these places. Operating points are from the block
-benches (ccii, refdc, tiadc) and the channel's headroom bench, schematic.
+benches (ccii, refdc, tiadc) and the channel's headroom bench, on the schematic unless the
+row says extracted.
 
 | Plan | Built | Why |
 |---|---|---|
-| Output drains held 0.25 V from each rail | dn 0.34 V below vdd, dp 0.25 V above vss | The PMOS mirror's Vdsat reaches 0.19 V at three times idle (150 uA) at tt, so 0.25 V left the mirror 39 to 48 mV over Vdsat |
-| Mirror input is a level-shifted diode of a few uA | Flipped voltage follower with a 2.5 uA follower current and a 0.25 V resistor shift between follower drain and mirror gate | Headroom at ff, see the note above. Each copy carries idle plus 2.5 uA, and the P and N halves cancel at zp and zn (under 0.6 uA of DC) |
+| Output drains held 0.25 V from each rail by a level-shifted diode | dn and dp set through lvt diodes (MBDP 1/1.1, MBDN 1/3) one overdrive from the followers | The PMOS mirror's Vdsat reaches 0.19 V at three times idle (150 uA) at tt, and resistor shifts moved with the res corner (see the notes above) |
+| Mirror input is a level-shifted diode of a few uA | Flipped voltage follower with a 2.5 uA follower current and a gate shift between follower drain and mirror gate, made by an lvt NMOS with its gate at vdd | Headroom at ff and at the crossings, see the notes above. Each copy carries idle plus 2.5 uA, and the P and N halves cancel at zp and zn |
 | Z mirrors near gm/Id 20 | PMOS mirrors at gm/Id 11 to 13 (200/1.25) | pfet_01v8_lvt cannot reach 20 at 50 uA within 250 um2 |
 | Error amplifier output near 0.72 V at ss | 0.83 V at ss, -20 C, 1.71 V | The output PMOS |Vgs| is lower than the plan assumed |
 | Z mirror copies | Every copy cascoded from the input's bias | Channel-length modulation gave Z gains of 1.08 and 1.135 |
-| Z poles near 50 MHz | Z+ 53.6 MHz, Z- 41.2 MHz at tt | The Z- path has the second mirror and the shift network |
-| Balance range -4% to +3.75% in 0.25% steps | -3.80% to +3.81%, steps 0.230 to 0.262% | Equal binary units on the mirror input give a gain of 1/(1+x), so the steps cannot all be equal. Half the largest step, 0.13%, stays inside the 0.15% quantization budget |
+| Z poles near 50 MHz | Z+ 54.0 MHz, Z- 41.4 MHz at tt | The Z- path has the second mirror and the shift network |
+| Balance range -4% to +3.75% in 0.25% steps | -3.68% to +3.67% at tt, -3.12% to +3.09% at ss, -4.17% to +4.22% at ff; steps 0.223 to 0.253% at tt (extracted) | The mirror inputs now equal their copies and the units add to them, so the units are a smaller share of the input than in the first cut, and their share follows the narrow-width effect over the corners. The range at ss still covers 4 sigma of the measured untrimmed mismatch |
 | Bias trim -28% to +30% in 3.9% steps | -27.2% to +30.9%, steps 3.85 to 3.89% of the code-7 current at tt | Unit fingers of the kit's device, whose current per finger depends on nf |
 | Reference current 90 uA | 32 uA at tt | The divider runs at 2.6 uA and the start-up draws nothing once started |
-| Rf for 5.5 kohm with a buffer gain of 0.9 | Rf 2.86 kohm, buffer gain 0.974 | The bulk-tied followers lose almost nothing |
-| Core current 620 uA | 609 uA at tt | Within the plan's budget |
+| Rf for 5.5 kohm with a buffer gain of 0.9 | Rf 2.91 kohm at W = 2.85 um, buffer gain 0.974 | The bulk-tied followers lose almost nothing, and Rf makes up the 3.6% of Z gain that the balance units take at code 16 (Z gain 0.957 at tt) |
+| Core current 620 uA | 616 uA at tt | Within the plan's budget |
+| Core about 210 by 215 um | 298 by 281 um (83,600 um2) | Each terminal leaves its device on a metal2 stub to its net's metal3 trunk, and the trunk channels beside the centre arrays take about 24 um a side |
+| Bias mirrors from ib at L = 1.5 | L = 1.25 at twice the width | Headroom of the follower source MPS at fs and cold |
