@@ -33,7 +33,7 @@ layout_plot: build/layout/core.gds
 
 frame: netlists
 	signoff sim signoff/touchrx.toml frame --corner tt
-	python3 benches/spectrum.py frame --dir $(FRAME_RUN) --png build/frame_spectrum.png --label "(frame bench, tt, schematic)"
+	python3 benches/spectrum.py frame --dir $(FRAME_RUN) --png build/frame_spectrum.png --label "(frame bench, tt, extracted core)"
 
 unit:
 	python3 -m pytest -q tests
@@ -46,7 +46,7 @@ test: netlists layout unit
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-plots: frame
+plots: frame layout_plot
 	cp build/frame_spectrum.png doc/frame_spectrum.png
 	signoff sim signoff/touchrx.toml zt --corner tt
 	python3 tools/plot_response.py build/signoff/touchrx.sim.zt/spec/zt/tt/zt.txt doc/transimpedance.png

@@ -10,7 +10,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", help="zt.txt of a zt run (frequency, |Zt|)")
     parser.add_argument("png")
-    parser.add_argument("--title", default="Differential transimpedance (zt bench, tt, schematic)")
+    parser.add_argument("--title", default="Differential transimpedance (zt bench, tt, extracted core)")
     args = parser.parse_args()
 
     data = np.loadtxt(args.data)
