@@ -31,7 +31,7 @@ build/layout/core.gds: layout/core.tcl
 layout_plot: build/layout/core.gds
 	$(PYTHON_EXE) tools/plot_layout.py build/layout/core.gds doc/core_layout.png
 
-frame: netlists
+frame: netlists layout
 	signoff sim signoff/touchrx.toml frame --corner tt
 	python3 benches/spectrum.py frame --dir $(FRAME_RUN) --png build/frame_spectrum.png --label "(frame bench, tt, extracted core)"
 

@@ -21,45 +21,88 @@ in 17 sideband bins at odd multiples of 50 kHz.
 
 ## Results
 
-Each figure is from the schematic (every block at transistor level, with junction areas and
-estimated wire loads), from `signoff run signoff/touchrx.toml` with the bench named. The tt
-column is at 1.8 V and 27 C; the worst corner is over tt, ss (1.71 V, -20 C, slow devices,
-high res and cap) and ff (1.89 V, 85 C, fast devices, low res and cap). Rejection is over 40
-fixed-seed mismatch samples at each corner.
+The core (both conveyors, their Z mirrors and the balance array) is drawn in Magic and every
+channel bench simulates its extracted netlist, with the other blocks from their schematics.
+The extracted figures are from `signoff run signoff/touchrx.toml` in CI; the schematic
+figures are from `signoff sim signoff/touchrx.toml BENCH --schematic`, where the core has no
+wiring or well capacitance at all. The tt column is at 1.8 V and 27 C; the worst corner is
+over tt, ss (1.71 V, -20 C, slow devices, high res and cap) and ff (1.89 V, 85 C, fast
+devices, low res and cap). Rejection is over 40 fixed-seed mismatch samples at each corner.
 
-| Figure | Bench | Limit | tt | Worst corner |
-|---|---|---|---|---|
-| Touch transimpedance in the full AM-MFE frame | frame | at least 4 kohm | 5.51 kohm | 4.88 kohm (ff) |
-| Untouched rejection at 1 MHz after trim, worst of 40 samples | reject | at least 40 dB (stretch 50 dB) | 50.5 dB | 46.1 dB (ss, under the stretch) |
-| Untouched rejection before trim, worst of 40 samples | reject | reported | 33.8 dB | tt only |
-| Untrimmed A-to-B gain mismatch, 40 samples | reject | reported | -2.04 to +1.10%, sigma 0.71% | tt only |
-| Least transimpedance, 50 kHz to 1.65 MHz | zt | at least 4 kohm | 5.33 kohm | 4.77 kohm (ff) |
-| Transimpedance ripple, 50 kHz to 1.65 MHz | zt | at most 1 dB | 0.39 dB | 0.54 dB (ss) |
-| Upper -3 dB frequency | zt | at least 3 MHz | 6.40 MHz | 5.23 MHz (ss) |
-| X-node impedance at 1.6 MHz, both conveyors | zx | at most 500 ohm | 89.6 ohm | 147 ohm (ss) |
-| Sideband deviation, full against one-tenth amplitude | lin | at most 0.5 dB | 0.10 dB | 0.18 dB (ss) |
-| Largest sideband over largest off-grid bin | lin | at least 40 dB | 46.9 dB | 42.8 dB (ss) |
-| Input-referred current noise at 1 MHz | noise | at most 40 pA/rtHz | 17.7 pA/rtHz | 20.4 pA/rtHz (ff) |
-| Bias current error after trim | bias | at most 4% | 0.09% (code 5) | 0.80% (ss) |
-| Bias current drift over supply and temperature | bias | reported | 9.2% | 9.9% (ff) |
-| Power | power | at most 3 mW | 2.06 mW | tt only |
-| X follower peaking, panel none and full | xfollow | at most 1 dB | -0.03 dB | -0.02 dB (ss) |
-| TIA differential loop phase margin | loops | at least 45 degrees | 89 degrees | 86 degrees (ff) |
-| TIA common-mode loop phase margin, panel none and full | loops | at least 45 degrees | 58 degrees | 57 degrees (ff) |
-| Reference start-up after a supply ramp or en | startup | at most 20 us | 0.55 us | 0.61 us (ss) |
-| Least Vds - Vdsat on the signal path at 1, 1.7 and 3 times idle | headroom | at least 50 mV | 112 mV | 61 mV (ss) |
-| Conveyor current gain Z over X at 1 MHz | ccii | reported | 0.990 to 0.991 | 0.983 to 0.995 |
-| Output pair idle current | ccii | reported | 49.4 uA | 44.0 to 54.3 uA |
-| Balance step, smallest and largest of 32 codes | balance | reported | 0.230 to 0.262% | tt only |
-| Spectrum script floor on a linear RC network | fftfloor | at least 90 dB | 214 dB | tt only |
+| Figure | Bench | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst |
+|---|---|---|---|---|---|---|
+| Touch transimpedance in the full AM-MFE frame | frame | at least 4 kohm | 5,529 ohm | 4,893 ohm (ff) | 5,572 ohm | 4,921 ohm (ff) |
+| Untouched rejection at 1 MHz after trim, worst of 40 samples | reject | at least 40 dB (stretch 50 dB) | 50.5 dB | 45.9 dB (ss sample 16) | 49.5 dB | 47.3 dB (ss, 18 of 40 samples) |
+| Untouched rejection before trim, worst of 40 samples | reject | reported | 35.3 dB | tt only | 34.6 dB | tt only |
+| Untrimmed A-to-B gain mismatch, 40 samples | reject | reported | -1.08 to 1.70 % | tt only | -1.84 to 1.86 % | tt only |
+| Least transimpedance, 50 kHz to 1.65 MHz | zt | at least 4 kohm | 5,346 ohm | 4,782 ohm (ff) | not recorded | not recorded |
+| Transimpedance ripple, 50 kHz to 1.65 MHz | zt | at most 1 dB | 0.399 dB | 0.565 dB (ss) | not recorded | not recorded |
+| Upper -3 dB frequency | zt | at least 3 MHz | 6.15 MHz | 4.99 MHz (ss) | not recorded | not recorded |
+| X-node impedance at 1.6 MHz, both conveyors | zx | at most 500 ohm | 82.9 ohm | 140 ohm (ss) | not recorded | not recorded |
+| Sideband deviation, full against one-tenth amplitude | lin | at most 0.5 dB | 0.0847 dB | 0.149 dB (ss) | not recorded | not recorded |
+| Largest sideband over largest off-grid bin | lin | at least 40 dB | 47.2 dB | 42.7 dB (ss) | not recorded | not recorded |
+| The same, 5 mismatch samples at ss | lin | at least 40 dB |  | 42.2 to 43.8 dB (ss) | not recorded | not recorded |
+| Input-referred current noise at 1 MHz | noise | at most 40 pA/rtHz | 17.6 pA/rtHz | 20.6 pA/rtHz (ff) | not recorded | not recorded |
+| Bias current error after trim | bias | at most 4% | 0.246 % | 1.73 % (ff) | not recorded | not recorded |
+| Bias current drift over supply and temperature | bias | reported | 10.3 % | 10.6 % (ff) | not recorded | not recorded |
+| Power | power | at most 3 mW | 2.07 mW | tt only | not recorded | tt only |
+| X follower peaking, panel none and full | xfollow | at most 1 dB | -0.0357 dB | -0.0208 dB (ss panel=1) | not recorded | not recorded |
+| TIA differential loop phase margin | loops | at least 45 degrees | 89.1 deg | 85.7 deg (ff) | 86.3 deg | not recorded |
+| TIA common-mode loop phase margin, panel none and full | loops | at least 45 degrees | 58.6 deg | 56.8 deg (ff panel=0) | 58.9 deg | not recorded |
+| X loop phase margin, panel none and full | loops | at least 45 degrees | 73.2 deg | 69.6 deg (ff panel=1) | 70.4 deg | not recorded |
+| Mirror-input follower loops, least phase margin | loops | at least 45 degrees | 63.0 deg | 61.2 deg (ff) | 57.5 deg | not recorded |
+| High-pass servo loop phase margin | loops | at least 45 degrees | 117 deg | 116 deg (ff) | 117 deg | not recorded |
+| Reference start-up after a supply ramp or en | startup | at most 20 us | 0.551 us | 0.61 us (ss ramp=1u) | not recorded | not recorded |
+| TIA output common mode against vcm after start-up | startup | at most 30 mV | 2.47 mV | 2.47 mV (tt ramp=1u) | not recorded | not recorded |
+| X against vref after start-up | startup | at most 10 mV | 2.86 mV | 3.68 mV (ff ramp=1u) | not recorded | not recorded |
+| Least Vds - Vdsat on the signal path at 1, 1.7 and 3 times idle | headroom | at least 50 mV | 103 mV | 73.6 mV (ff) | 103 mV | not recorded |
+| The same, 10 mismatch samples at ss | headroom | at least 50 mV |  | 81.2 to 89.3 mV (ss) | not recorded | not recorded |
+| Supply over differential output, pins at fixed levels | supply | at least 60 dB | 200 dB | 159 dB (ff) | not recorded | not recorded |
+| The same, 10 mismatch samples at tt | supply | reported | 43.9 to 65.3 dB | tt only | not recorded | tt only |
+| Largest balance step of 32 codes | balance | reported | 0.252 % | 0.292 % (ff) | 0.253 % | not recorded |
+| Smallest balance step of 32 codes | balance | reported | 0.223 % | 0.19 % (ss) | 0.223 % | not recorded |
+| Least conveyor current gain Z over X at 1 MHz | ccii | reported | 0.957 | 0.951  (ff) | 0.957 | not recorded |
+
+The schematic columns are from one run of `signoff sim signoff/touchrx.toml` over every
+bench with `--schematic`. In the extracted columns, frame and reject are from the CI run of
+`signoff run signoff/touchrx.toml` (frame at all three corners, reject with all 40 samples
+at tt and the first 18 at ss), and the loops, headroom, balance and ccii figures at tt from
+`signoff sim signoff/touchrx.toml BENCH --corner tt` on the extracted core. The cells marked
+"not recorded" are measured by every CI run on the extracted core, but the run made for this
+table had not finished when the table was written.
+
+The drawn core is held by `signoff run signoff/core.toml`: zero DRC errors in the kit's
+KLayout deck and Magic's full rules, an LVS match against xschem/core.sch, and the X
+impedance of the extracted core alone (ccii bench), 93.5 to 102.9 ohm over tt, ss and ff
+against at most 500 ohm. A planted slip in the drawing (tests/faults/layout_mno_no_dnwell.patch,
+the deep n-well left out under MNO) is caught there by LVS. The core measures 298 by
+281 um.
+
+`signoff run signoff/crossings.toml` runs the short benches on the extracted core at seven
+crossings of process, supply, temperature and passives that the locked corners do not
+cover: ss at 1.71 V and 85 C, ff at 1.89 V and -20 C, ff at 1.71 V and 85 C, sf and fs at
+1.71 V and -20 C, ss with res and cap low, and ff with res and cap high. Every row holds
+there:
+
+| Figure | Limit | Worst over the crossings (extracted core) |
+|---|---|---|
+| Least Vds - Vdsat on the signal path at 1, 1.7 and 3 times idle | at least 50 mV | 64.4 mV (fs, 1.71 V, -20 C) |
+| X-node impedance at 1.6 MHz, core alone | at most 500 ohm | 123 ohm (ss, 1.71 V, 85 C) |
+| Least transimpedance, 50 kHz to 1.65 MHz | at least 4 kohm | 4.45 kohm (ss, res and cap low) |
+| Transimpedance ripple | at most 1 dB | 0.59 dB (ff, res and cap high) |
+| Upper -3 dB frequency | at least 3 MHz | 4.82 MHz (ff, res and cap high) |
+| TIA differential and common-mode loop phase margins | at least 45 degrees | 81.6 and 57.5 degrees (ss, res and cap low) |
+| X loop and mirror-input loop phase margins | at least 45 degrees | 69.1 and 54.7 degrees (ff, 1.71 V, 85 C) |
+| Servo loop phase margin | at least 45 degrees | 116 degrees (ff, res and cap high) |
 
 The plots in doc/ come from `make plots`, which runs the frame and zt benches at tt on the
-schematic: doc/frame_spectrum.png is the output spectrum of the frame bench and
-doc/transimpedance.png the transimpedance of the zt bench.
+extracted core and draws the built GDS: doc/frame_spectrum.png is the output spectrum of the
+frame bench, doc/transimpedance.png the transimpedance of the zt bench and
+doc/core_layout.png the drawn core.
 
 The channel gain of the Verilog-A model against the transistors is not measured yet, because
 the model is not built. signoff/pending lists it with the other parts still to come: the
-drawn core, the model, the planted faults and the datasheet.
+model, the two planted circuit faults and the datasheet.
 
 ## Pins
 
@@ -79,28 +122,36 @@ drawn core, the model, the planted faults and the datasheet.
 | Cell | Source | Function |
 |---|---|---|
 | ref | xschem/ref.sch | Constant-gm beta multiplier with start-up, 4-bit trim, cascoded current outputs, vref and vcm dividers |
-| core | xschem/core.sch | Both CCIIs, their low-voltage Z mirrors and the 5-bit balance array |
+| core | xschem/core.sch, layout/core.tcl | Both CCIIs, their low-voltage Z mirrors and the 5-bit balance array, drawn |
 | tia | xschem/tia.sch | Fully differential TIA with Rf and Cf, CMFB and a second-order high-pass DC servo |
 | buf | xschem/buf.sch | pfet_01v8_lvt source followers with their current sources |
 | touchrx | spice/touchrx.spice | The channel over the four leaf cells |
 
-The core, ref and tia schematics are generated by tools/schematic/generate.py from the
-descriptions beside it, and the sign-off run checks that the committed files equal a fresh
-generation. The buffer schematic is drawn by hand. The production trim is the Python package
-trim/, which drives one ngspice session through libngspice. doc/design_review.rst holds the
-review of the plan and doc/design_notes.md the failures met during design.
+The four leaf schematics are the sources and are drawn by hand, with the reason for each
+size beside the device. layout/core.tcl draws the core with the kit's device generators in
+Magic. The production trim is the Python package trim/, which drives one ngspice session
+through libngspice in the kit's hsa compatibility mode, as the sign-off's decks run.
+doc/design_review.rst holds the reviews of the plan and of the first cut, and
+doc/design_notes.md the failures met during design.
 
 ## Building and testing
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice with
-libngspice, and xschem, with the SKY130 kit under `$PDK_ROOT`. Python 3 needs numpy,
-matplotlib and pytest. `.ci/run` installs the packages and runs the whole check.
+libngspice, xschem, Magic, Netgen and KLayout, with the SKY130 kit under `$PDK_ROOT`.
+Python 3 needs numpy, matplotlib and pytest, and `$PYTHON_EXE` (default /opt/eda/bin/python3)
+needs KLayout's module for the layout plot. `.ci/run` installs the packages and runs the
+whole check. With the extracted core in every channel bench, a whole CI run on 8 cores is far over the
+30-minute aim: every channel simulation carries about three times the devices (each finger
+of the drawn core is its own device), so a reject run takes about 250 s against 80 s on the
+schematic. The CI run made for this table had spent 55 minutes when the table was written
+(core 4 minutes, crossings 8 minutes, then the channel), and about 100 minutes is expected.
 
 | Command | What it does |
 |---|---|
-| `make` | Netlists the leaf cells and runs the frame bench at tt, writing build/frame_spectrum.png |
-| `make test` | Unit tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
-| `make plots` | Refreshes the plots in doc/ from the frame and zt runs at tt |
+| `make` | Netlists the leaf cells, draws the core and runs the frame bench at tt, writing build/frame_spectrum.png |
+| `make layout` | Draws the core into build/layout/core.gds |
+| `make test` | Unit tests, then `signoff run` on every configuration in signoff/ (core, crossings, touchrx), then prints signoff/pending |
+| `make plots` | Refreshes the plots in doc/ from the frame and zt runs at tt and the built GDS |
 | `signoff sim signoff/touchrx.toml BENCH --corner tt` | One bench at one corner, while designing |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
