@@ -57,7 +57,7 @@ devices, low res and cap). Rejection is over 40 fixed-seed mismatch samples at e
 | X against vref after start-up | startup | at most 10 mV | 2.86 mV | 3.68 mV (ff ramp=1u) | not recorded | not recorded |
 | Least Vds - Vdsat on the signal path at 1, 1.7 and 3 times idle | headroom | at least 50 mV | 103 mV | 73.6 mV (ff) | 103 mV | not recorded |
 | The same, 10 mismatch samples at ss | headroom | at least 50 mV |  | 81.2 to 89.3 mV (ss) | not recorded | not recorded |
-| Supply over differential output, pins at fixed levels | supply | at least 60 dB | 200 dB | 159 dB (ff) | not recorded | not recorded |
+| Supply over differential output, pins at fixed levels | supply | at least 60 dB | 200 dB | 159 dB (ff) | 52.5 dB, missed | 50.8 dB (ss), missed, pending |
 | The same, 10 mismatch samples at tt | supply | reported | 43.9 to 65.3 dB | tt only | not recorded | tt only |
 | Largest balance step of 32 codes | balance | reported | 0.252 % | 0.292 % (ff) | 0.253 % | not recorded |
 | Smallest balance step of 32 codes | balance | reported | 0.223 % | 0.19 % (ss) | 0.223 % | not recorded |
@@ -66,8 +66,9 @@ devices, low res and cap). Rejection is over 40 fixed-seed mismatch samples at e
 The schematic columns are from one run of `signoff sim signoff/touchrx.toml` over every
 bench with `--schematic`. In the extracted columns, frame and reject are from the CI run of
 `signoff run signoff/touchrx.toml` (frame at all three corners, reject with all 40 samples
-at tt and the first 18 at ss), and the loops, headroom, balance and ccii figures at tt from
-`signoff sim signoff/touchrx.toml BENCH --corner tt` on the extracted core. The cells marked
+at tt and the first 18 at ss), and the loops, headroom, balance and ccii figures at tt and the supply figures from
+`signoff sim signoff/touchrx.toml BENCH` on the extracted core. Supply rejection misses its
+row on the extracted core and stands in signoff/pending (see doc/design_notes.md). The cells marked
 "not recorded" are measured by every CI run on the extracted core, but the run made for this
 table had not finished when the table was written.
 

@@ -182,6 +182,16 @@ electrodes through vref, which is 0.58 vdd by design, so what is left is the unt
 gain mismatch acting on the vref ripple current. The row of at least 60 dB holds at every
 corner with nominal devices, and the samples are reported.
 
+**Supply rejection lost in the drawn core.** With the extracted core the supply bench reads
+52.5 dB at tt, 50.8 dB at ss and 54.5 dB at ff, against at least 60 dB, while the schematic
+reads 159 to 200 dB. The loss grows with frequency (80 dB at 100 kHz, 51 dB at 1.6 MHz at
+ss). The supply reaches both electrodes through vref, so the common current that the
+cross-wired Z outputs must cancel is large (about 160 uA per volt at 1 MHz), and any A-to-B
+difference in the drawn core's wiring capacitance turns part of it into a differential
+signal. The extracted Zx of A and B already differ by 1.6 ohm. No fix is in yet. The row
+stands in signoff/pending, and the next step is to compare the extracted capacitance of the
+A and B nets (X, dn, dp, pg, ng and the Z wires) and even out the routing.
+
 ## Departures from the plan
 
 The circuit follows the plan except in these places. Operating points are from the block
