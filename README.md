@@ -35,27 +35,27 @@ devices, low res and cap). Rejection is over 40 fixed-seed mismatch samples at e
 | Untouched rejection at 1 MHz after trim, worst of 40 samples | reject | at least 40 dB (stretch 50 dB) | 50.5 dB | 45.9 dB (ss sample 16) | 49.5 dB | 47.3 dB (ss, 18 of 40 samples) |
 | Untouched rejection before trim, worst of 40 samples | reject | reported | 35.3 dB | tt only | 34.6 dB | tt only |
 | Untrimmed A-to-B gain mismatch, 40 samples | reject | reported | -1.08 to 1.70 % | tt only | -1.84 to 1.86 % | tt only |
-| Least transimpedance, 50 kHz to 1.65 MHz | zt | at least 4 kohm | 5,346 ohm | 4,782 ohm (ff) | not recorded | not recorded |
-| Transimpedance ripple, 50 kHz to 1.65 MHz | zt | at most 1 dB | 0.399 dB | 0.565 dB (ss) | not recorded | not recorded |
-| Upper -3 dB frequency | zt | at least 3 MHz | 6.15 MHz | 4.99 MHz (ss) | not recorded | not recorded |
-| X-node impedance at 1.6 MHz, both conveyors | zx | at most 500 ohm | 82.9 ohm | 140 ohm (ss) | not recorded | not recorded |
+| Least transimpedance, 50 kHz to 1.65 MHz | zt | at least 4 kohm | 5,346 ohm | 4,782 ohm (ff) | not recorded | 4,782 ohm (ff, of ss and ff) |
+| Transimpedance ripple, 50 kHz to 1.65 MHz | zt | at most 1 dB | 0.399 dB | 0.565 dB (ss) | not recorded | 0.539 dB (ss, of ss and ff) |
+| Upper -3 dB frequency | zt | at least 3 MHz | 6.15 MHz | 4.99 MHz (ss) | not recorded | 5.19 MHz (ss, of ss and ff) |
+| X-node impedance at 1.6 MHz, both conveyors | zx | at most 500 ohm | 82.9 ohm | 140 ohm (ss) | not recorded | 158 ohm (ss, of ss and ff) |
 | Sideband deviation, full against one-tenth amplitude | lin | at most 0.5 dB | 0.0847 dB | 0.149 dB (ss) | not recorded | not recorded |
 | Largest sideband over largest off-grid bin | lin | at least 40 dB | 47.2 dB | 42.7 dB (ss) | not recorded | not recorded |
 | The same, 5 mismatch samples at ss | lin | at least 40 dB |  | 42.2 to 43.8 dB (ss) | not recorded | not recorded |
-| Input-referred current noise at 1 MHz | noise | at most 40 pA/rtHz | 17.6 pA/rtHz | 20.6 pA/rtHz (ff) | not recorded | not recorded |
+| Input-referred current noise at 1 MHz | noise | at most 40 pA/rtHz | 17.6 pA/rtHz | 20.6 pA/rtHz (ff) | not recorded | 20.6 pA/rtHz (ff, of ss and ff) |
 | Bias current error after trim | bias | at most 4% | 0.246 % | 1.73 % (ff) | not recorded | not recorded |
 | Bias current drift over supply and temperature | bias | reported | 10.3 % | 10.6 % (ff) | not recorded | not recorded |
 | Power | power | at most 3 mW | 2.07 mW | tt only | not recorded | tt only |
-| X follower peaking, panel none and full | xfollow | at most 1 dB | -0.0357 dB | -0.0208 dB (ss panel=1) | not recorded | not recorded |
-| TIA differential loop phase margin | loops | at least 45 degrees | 89.1 deg | 85.7 deg (ff) | 86.3 deg | not recorded |
-| TIA common-mode loop phase margin, panel none and full | loops | at least 45 degrees | 58.6 deg | 56.8 deg (ff panel=0) | 58.9 deg | not recorded |
-| X loop phase margin, panel none and full | loops | at least 45 degrees | 73.2 deg | 69.6 deg (ff panel=1) | 70.4 deg | not recorded |
-| Mirror-input follower loops, least phase margin | loops | at least 45 degrees | 63.0 deg | 61.2 deg (ff) | 57.5 deg | not recorded |
-| High-pass servo loop phase margin | loops | at least 45 degrees | 117 deg | 116 deg (ff) | 117 deg | not recorded |
-| Reference start-up after a supply ramp or en | startup | at most 20 us | 0.551 us | 0.61 us (ss ramp=1u) | not recorded | not recorded |
-| TIA output common mode against vcm after start-up | startup | at most 30 mV | 2.47 mV | 2.47 mV (tt ramp=1u) | not recorded | not recorded |
-| X against vref after start-up | startup | at most 10 mV | 2.86 mV | 3.68 mV (ff ramp=1u) | not recorded | not recorded |
-| Least Vds - Vdsat on the signal path at 1, 1.7 and 3 times idle | headroom | at least 50 mV | 103 mV | 73.6 mV (ff) | 103 mV | not recorded |
+| X follower peaking, panel none and full | xfollow | at most 1 dB | -0.0357 dB | -0.0208 dB (ss panel=1) | not recorded | -0.0046 dB (ss panel=1, of ss and ff) |
+| TIA differential loop phase margin | loops | at least 45 degrees | 89.1 deg | 85.7 deg (ff) | 86.3 deg | 82.8 deg (ff) |
+| TIA common-mode loop phase margin, panel none and full | loops | at least 45 degrees | 58.6 deg | 56.8 deg (ff panel=0) | 58.9 deg | 57.3 deg (ff panel=1) |
+| X loop phase margin, panel none and full | loops | at least 45 degrees | 73.2 deg | 69.6 deg (ff panel=1) | 70.4 deg | 66.8 deg (ff panel=1) |
+| Mirror-input follower loops, least phase margin | loops | at least 45 degrees | 63.0 deg | 61.2 deg (ff) | 57.5 deg | 55.5 deg (ff) |
+| High-pass servo loop phase margin | loops | at least 45 degrees | 117 deg | 116 deg (ff) | 117 deg | 116 deg (ff) |
+| Reference start-up after a supply ramp or en | startup | at most 20 us | 0.551 us | 0.61 us (ss ramp=1u) | not recorded | 0.538 us (ss, of ss and ff) |
+| TIA output common mode against vcm after start-up | startup | at most 30 mV | 2.47 mV | 2.47 mV (tt ramp=1u) | not recorded | 1.54 mV (ss, of ss and ff) |
+| X against vref after start-up | startup | at most 10 mV | 2.86 mV | 3.68 mV (ff ramp=1u) | not recorded | 3.67 mV (ff, of ss and ff) |
+| Least Vds - Vdsat on the signal path at 1, 1.7 and 3 times idle | headroom | at least 50 mV | 103 mV | 73.6 mV (ff) | 103 mV | 72.5 mV (ff) |
 | The same, 10 mismatch samples at ss | headroom | at least 50 mV |  | 81.2 to 89.3 mV (ss) | not recorded | not recorded |
 | Supply over differential output, pins at fixed levels | supply | at least 60 dB | 200 dB | 159 dB (ff) | 52.5 dB, missed | 50.8 dB (ss), missed, pending |
 | The same, 10 mismatch samples at tt | supply | reported | 43.9 to 65.3 dB | tt only | not recorded | tt only |
@@ -66,8 +66,8 @@ devices, low res and cap). Rejection is over 40 fixed-seed mismatch samples at e
 The schematic columns are from one run of `signoff sim signoff/touchrx.toml` over every
 bench with `--schematic`. In the extracted columns, frame and reject are from the CI run of
 `signoff run signoff/touchrx.toml` (frame at all three corners, reject with all 40 samples
-at tt and the first 18 at ss), and the loops, headroom, balance and ccii figures at tt and the supply figures from
-`signoff sim signoff/touchrx.toml BENCH` on the extracted core. Supply rejection misses its
+at tt and the first 18 at ss), and the loops, headroom, balance and ccii figures at tt, the short benches at ss and ff and the
+supply figures from `signoff sim signoff/touchrx.toml BENCH` on the extracted core. Supply rejection misses its
 row on the extracted core and stands in signoff/pending (see doc/design_notes.md). The cells marked
 "not recorded" are measured by every CI run on the extracted core, but the run made for this
 table had not finished when the table was written.
