@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FRAME_RUN := build/signoff/touchrx.sim.frame/spec/frame/tt
 
-.PHONY: all netlists layout layout_plot frame unit test plots clean
+.PHONY: all netlists layout merged layout_plot frame unit test plots clean
 
 all: frame
 
@@ -27,18 +27,25 @@ build/layout/core.gds: layout/core.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "$@: not written"; tail -20 build/layout/magic.log; exit 1; }
 
+# Magic's extraction, as the sign-off makes it, with parallel fingers as one instance each
+merged: build/layout/core_merged.spice
+
+build/layout/core_merged.spice: build/layout/core.gds build/netlist/core.spice tools/merge_fingers.py
+	signoff extract signoff/core.toml core
+	python3 tools/merge_fingers.py build/extracted/core.spice $@
+
 # doc/core_layout.png, through KLayout's Python module
 layout_plot: build/layout/core.gds
 	$(PYTHON_EXE) tools/plot_layout.py build/layout/core.gds doc/core_layout.png
 
-frame: netlists layout
+frame: netlists merged
 	signoff sim signoff/touchrx.toml frame --corner tt
 	python3 benches/spectrum.py frame --dir $(FRAME_RUN) --png build/frame_spectrum.png --label "(frame bench, tt, extracted core)"
 
 unit:
 	python3 -m pytest -q tests
 
-test: netlists layout unit
+test: netlists merged unit
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
