@@ -1,6 +1,6 @@
 import pytest
 
-from trim.ngspice import Session, SimulationError
+from trim.ngspice import Session, SimulationError, node_voltages, nodesets
 
 DIVIDER = """divider
 vin in 0 dc 1 ac 1
@@ -42,3 +42,24 @@ def test_session_reads_decks_as_the_sign_off_does(tmp_path):
     session = Session(str(tmp_path / "ngspice.log"))
     session.load(str(deck))
     assert any("compatibility modes selected: hs a" in line.lower() for line in session.lines)
+
+
+def test_operating_point_written_and_read_back_as_nodesets(tmp_path):
+    deck = tmp_path / "divider.sp"
+    deck.write_text(DIVIDER)
+    session = Session(str(tmp_path / "ngspice.log"))
+    session.load(str(deck))
+    session.command("op")
+    session.command(f"wrnodev {tmp_path / 'op.txt'}")
+    voltages = node_voltages((tmp_path / "op.txt").read_text())
+    assert voltages == {"in": pytest.approx(1), "out": pytest.approx(0.25)}
+    assert nodesets("* header\n.ic v(out) = 0.25\n.ic v(in) = 1\n") == ".nodeset v(out)=0.25\n.nodeset v(in)=1.0\n"
+
+
+def test_garbled_or_empty_operating_points_fail():
+    with pytest.raises(SimulationError, match="no node voltages"):
+        node_voltages("* nothing\n")
+    with pytest.raises(SimulationError, match="unparsed"):
+        node_voltages(".ic v(out) = 0.2x\n")
+    with pytest.raises(SimulationError, match="unparsed"):
+        node_voltages(".ic i(vin) = 1\n")

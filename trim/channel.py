@@ -2,12 +2,13 @@
 
 import os
 
-from .ngspice import Session, SimulationError
+from .ngspice import Session, SimulationError, nodesets, node_voltages
 from .search import search_bias
 
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 TEST_FREQUENCY = 1e6
+SEED_TOLERANCE = 1e-4
 
 DECK = """touchrx trim session
 .include {header}
@@ -30,15 +31,45 @@ class Channel:
         for path in (header, netlist):
             if not os.path.isfile(path):
                 raise SimulationError(f"{path}: missing")
+        self.folder = folder
         deck = os.path.join(folder, "trim.sp")
         with open(deck, "w") as handle:
             handle.write(DECK.format(header=header, netlist=netlist, root=root, extra=extra))
         self.session = Session(os.path.join(folder, "ngspice.log"))
         self.session.command(f"setcs sourcepath = ( {root} )")
         self.session.load(deck)
+
+        # Every op from nothing goes through gmin stepping, several times slower, so the
+        # deck is loaded again with the first solution as its nodesets.
+        first = self._operating_point("operating_point.txt")
+        seeds = os.path.join(folder, "nodeset.spice")
+        with open(seeds, "w") as handle:
+            handle.write(nodesets(first))
+        seeded = os.path.join(folder, "trim_seeded.sp")
+        with open(seeded, "w") as handle:
+            handle.write(DECK.format(header=header, netlist=netlist, root=root, extra=f"{extra}\n.include {seeds}"))
+        self.session.load(seeded)
+        again = self._operating_point("operating_point_seeded.txt")
+
+        # the same draw and the same solution, or the seed is wrong
+        before, after = node_voltages(first), node_voltages(again)
+        if before.keys() != after.keys():
+            raise SimulationError("the seeded deck has other nodes")
+        worst = max(abs(before[node] - after[node]) for node in before)
+        if worst > SEED_TOLERANCE:
+            raise SimulationError(f"the seeded deck moved a node by {worst:.3g} V")
         self.level = TRIM_VDD
         self.bias_code = 7
         self.bal_code = 16
+
+    def _operating_point(self, name):
+        path = os.path.join(self.folder, name)
+        self.session.command("op")
+        self.session.command(f"wrnodev {path}")
+        if not os.path.isfile(path):
+            raise SimulationError(f"{path}: not written")
+        with open(path) as handle:
+            return handle.read()
 
     def _pins(self):
         for bit in range(4):

@@ -3,6 +3,7 @@
 import ctypes
 import ctypes.util
 import os
+import re
 
 
 class SimulationError(Exception):
@@ -33,6 +34,29 @@ _BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes
 
 # ngspice reports most failures only as text
 _ERROR_MARKERS = ("error", "singular matrix", "timestep too small", "no convergence", "unknown subckt")
+
+
+def node_voltages(text):
+    """Node voltages from the .ic lines that wrnodev writes."""
+    voltages = {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)", line.strip())
+        if not match:
+            raise SimulationError(f"unparsed operating point line: {line}")
+        try:
+            voltages[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise SimulationError(f"unparsed operating point line: {line}") from None
+    if not voltages:
+        raise SimulationError("no node voltages")
+    return voltages
+
+
+def nodesets(text):
+    """.nodeset lines for the node voltages that wrnodev writes."""
+    return "".join(f".nodeset v({node})={value!r}\n" for node, value in node_voltages(text).items())
 
 
 def _library_path():
