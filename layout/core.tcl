@@ -317,7 +317,7 @@ proc zrow {name model w l x y units rail gnets dnets} {
 }
 
 # Balance array row
-proc brow {name model w l x y cells rail gpre dpre} {
+proc brow {name model w l x y cells rail gpre dpre flip} {
     set def [devdef $model w $w l $l nf 1 guard 0 topc 1 botc 0]
     set geo [mosgeo $model $w $l 1]
     dict with geo {}
@@ -332,7 +332,13 @@ proc brow {name model w l x y cells rail gpre dpre} {
         set net [expr {$bit eq "d" ? $rail : "$gpre$bit\_$conv"}]
         if {[lsearch $gnets $net] < 0} { lappend gnets $net }
     }
+    # Each row has its A-B swapped twin of the other parity, so A's tracks come
+    # first in one and B's in the other, and each net meets the same neighbours.
     set gnets [lsort $gnets]
+    set first [expr {$flip ? "*_b" : "*_a"}]
+    set second [expr {$flip ? "*_a" : "*_b"}]
+    set gnets [concat [lsearch -all -inline $gnets $first] [lsearch -all -inline $gnets $second] \
+        [lsearch -all -inline -not [lsearch -all -inline -not $gnets *_a] *_b]]
     set i 0
     foreach net $gnets {
         set yt($net) [expr {$ygp + 0.8 + $i * 0.6}]
@@ -342,6 +348,7 @@ proc brow {name model w l x y cells rail gpre dpre} {
     set yr [expr {$y + $bot - 0.6}]
     set ya [expr {$yr - 0.6}]
     set yb [expr {$ya - 0.6}]
+    if {$flip} { lassign [list $yb $ya] ya yb }
     trackout $rail $yr $x1 $x2 ab
     trackout ${dpre}_a $ya $x1 $x2 a
     trackout ${dpre}_b $yb $x1 $x2 b
@@ -369,7 +376,7 @@ proc brow {name model w l x y cells rail gpre dpre} {
         via1 $xu $yt($net)
         incr c
     }
-    list [expr {$yb - 0.2}] [expr {$ygp + 0.2 + 0.6 * [llength $gnets]}] $x1 $x2
+    list [expr {min($ya, $yb) - 0.2}] [expr {$ygp + 0.2 + 0.6 * [llength $gnets]}] $x1 $x2
 }
 
 # Trunks and spine
@@ -379,10 +386,12 @@ proc finish {spiney} {
         lassign [split $key ,] ch net
         lappend chans($net) $ch
     }
+    # zp and zn side by side between two quiet nets, so that neither picks up more
     set spinenets {}
     foreach net [lsort [array names chans]] {
-        if {[llength $chans($net)] > 1} { lappend spinenets $net }
+        if {[llength $chans($net)] > 1 && $net ni {vss zn zp vbn}} { lappend spinenets $net }
     }
+    lappend spinenets vss zn zp vbn
     set i 0
     foreach net $spinenets {
         set ys($net) [expr {$spiney + $i * $::pitch}]
@@ -597,9 +606,9 @@ set chA ca
 set chB cb
 set sidenet(zn) a
 set sidenet(zp) b
-set centre {vdd vss zp zn vbn vbp}
+set centre {vdd vss ZP ZN vbn vbp}
 foreach c {a b} {
-    set nets $centre
+    set nets [conveyor $c $centre]
     foreach n {dn cpp cpm cpd cpi pg q2 dp cnp cnm q1 ng pl ql va} { lappend nets ${n}_$c }
     for {set k 0} {$k < 5} {incr k} { lappend nets pgt${k}_$c ngt${k}_$c }
     set sign [expr {$c eq "a" ? -1 : 1}]
@@ -608,9 +617,12 @@ foreach c {a b} {
 
 # Side columns, A outward from the centre, B mirrored, trunks over them
 set ch1 {vdd vss ib nb vbp vbn y X dp% gp% gn% va% ed% et% pl% dn% pg% ng% q2% ql%}
-set ch2 {vdd vss vbp vbn ib nb zp zn q1% ql% cpp% cpm% cpd% cpi% cnp% cnm%}
+set ch2 {vdd vss vbp vbn ib nb ZP ZN q1% ql% cpp% cpm% cpd% cpi% cnp% cnm%}
+# B's balance pins are tracks of their own and A's are its rails, so the pins
+# stay clear of the switched gates, which would otherwise see them on B only
 set ch3 {vdd vss nb pg% ng% pl% ql% q2%}
-for {set k 0} {$k < 5} {incr k} { lappend ch3 PIN$k bb$k% bt$k% pgt$k% ngt$k% }
+for {set k 0} {$k < 5} {incr k} { lappend ch3 bb$k% bt$k% pgt$k% ngt$k% }
+for {set k 0} {$k < 5} {incr k} { lappend ch3 PIN$k }
 
 proc sidecolumn {c name nets half inner} {
     set sign [expr {$c eq "a" ? -1 : 1}]
@@ -691,7 +703,7 @@ proc barray {name model w l y step rail gpre dpre tap} {
         } else {
             set yrow [expr {$ytap - 0.9 - $gate - 0.2 - 0.6 * $ng}]
         }
-        lassign [brow $name$r $model $w $l 0 $yrow $cells $rail $gpre $dpre] lo hi x1 x2
+        lassign [brow $name$r $model $w $l 0 $yrow $cells $rail $gpre $dpre [expr {$r % 2}]] lo hi x1 x2
         set ytap [expr {$step > 0 ? $hi + 0.9 : $lo - 0.9}]
         lappend taps $ytap
         incr r
@@ -711,10 +723,10 @@ proc barray {name model w l y step rail gpre dpre tap} {
 set prow [units $zorder $zpmos vdd]
 set nrow [units $zorder $znmos vss]
 set pz [zarray XPZ pfet_01v8_lvt 25 1.25 [list $prow [lreverse $prow]] $yup 1 vdd \
-    {pg_a q2_a vdd pg_b q2_b} {dn_a cpp_a cpm_a cpd_a cpi_a vdd dn_b cpp_b cpm_b cpd_b cpi_b} nsub]
+    {pg_a q2_a vdd q2_b pg_b} {dn_a cpp_a cpm_a cpd_a cpi_a vdd cpi_b cpd_b cpm_b cpp_b dn_b} nsub]
 set top [barray XPB pfet_01v8_lvt 0.5 1.8 $pz 1 vdd pgt dn nsub]
 set nz [zarray XNZ nfet_01v8_lvt 21.25 1.5 [list $nrow [lreverse $nrow]] $ydn -1 vss \
-    {ng_a q1_a vss ng_b q1_b} {dp_a cnp_a cnm_a q1_a zn vss zp dp_b cnp_b cnm_b q1_b} psub]
+    {ng_a q1_a vss q1_b ng_b} {dp_a cnp_a cnm_a q1_a zn vss zp q1_b cnm_b cnp_b dp_b} psub]
 set bottom [barray XNB nfet_01v8_lvt 0.63 1.5 $nz -1 vss ngt dp psub]
 
 # Capacitors over the arrays
@@ -724,8 +736,9 @@ mimover XCSPA 30 -17 $ylo pl_a pg_a -1 -1
 mimover XCSPB 30 17 $ylo pl_b pg_b 1 -1
 mimover XCSDA 30 -17 $yhi ql_a q2_a -1 1
 mimover XCSDB 30 17 $yhi ql_b q2_b 1 1
-mimover XCCA 22 0 [expr {$pz + 16.0}] va_a vss -1 -1
-mimover XCCB 22 0 [expr {$top - 14.0}] va_b vss 1 1
+set yva [expr {($pz + $top) / 2.0}]
+mimover XCCA 22 -12.5 $yva va_a vss -1 -1
+mimover XCCB 22 12.5 $yva va_b vss 1 -1
 set ymid [expr {($ydn + $nz) / 2.0}]
 mimover XCBN 30 -17 $ymid vbn vss -1 -1
 mimover XCBP 30 17 $ymid vbp vdd 1 -1

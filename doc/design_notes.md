@@ -182,15 +182,43 @@ electrodes through vref, which is 0.58 vdd by design, so what is left is the unt
 gain mismatch acting on the vref ripple current. The row of at least 60 dB holds at every
 corner with nominal devices, and the samples are reported.
 
-**Supply rejection lost in the drawn core.** With the extracted core the supply bench reads
+**Supply rejection lost in the drawn core.** With the first drawn core the supply bench read
 52.5 dB at tt, 50.8 dB at ss and 54.5 dB at ff, against at least 60 dB, while the schematic
-reads 159 to 200 dB. The loss grows with frequency (80 dB at 100 kHz, 51 dB at 1.6 MHz at
-ss). The supply reaches both electrodes through vref, so the common current that the
-cross-wired Z outputs must cancel is large (about 160 uA per volt at 1 MHz), and any A-to-B
-difference in the drawn core's wiring capacitance turns part of it into a differential
-signal. The extracted Zx of A and B already differ by 1.6 ohm. No fix is in yet. The row
-stands in signoff/pending, and the next step is to compare the extracted capacitance of the
-A and B nets (X, dn, dp, pg, ng and the Z wires) and even out the routing.
+reads 159 to 200 dB. The loss grew with frequency (80 dB at 100 kHz, 51 dB at 1.6 MHz), so
+it came through wiring capacitance that differs between A and B. With every wiring capacitor
+removed the extracted core read 201 dB, and with each A capacitor averaged with its B twin
+166 dB. Averaging the twins one group of nets at a time showed where it came from:
+
+- In B's driver column the balance pins have tracks of their own, between the switched gate
+  nets (pgt, ngt) of one bit and the inverter nets (bb, bt) of the next. In A the pins are the
+  rails, so those tracks were missing and A's switched gates, which carry pg or ng when their
+  unit is on, saw the inverter outputs, at vdd for a zero bit, through 1.8 to 5.7 fF more than
+  B's. The pin tracks now sit together at the column's edge.
+- The two 22 um va capacitors sat at different heights over the balance arrays, so va_b's
+  trunk ran 4 fF more beside a switched gate net than va_a's. They now sit side by side, each
+  a mirror of the other.
+- The balance arrays listed their gate tracks in name order (pgt2_a, pgt2_b, pgt3_a, ...),
+  so pgt3_b lay beside pgt4_a and pgt3_a beside nothing of B's. Each row now lists its own
+  conveyor's tracks first and the next row the other's, because rows come in A-B swapped
+  pairs of opposite parity. The drain tracks swap the same way.
+- The Z wires and the centre arrays' tracks were put in mirror order, and zn and zp share the
+  spine between vss and vbn.
+
+The supply bench on the extracted core now reads 70.5 dB at tt, 69.4 dB at ss and 72.0 dB at
+ff (`signoff sim signoff/touchrx.toml supply --corner tt`, then ss and ff), and the row holds.
+
+**Simulation time of the extracted core.** Magic's netlist has each finger as its own
+device, 904 in all against 291 in the schematic, and a channel run took about three times as
+long as on the schematic. tools/merge_fingers.py (`make merged`) now joins fingers that share
+every terminal and size into one instance with m, carrying their drain and source areas and
+perimeters, and drops dummies whose four terminals are one net. That leaves 179 devices, and
+the channel's output at 1 MHz agrees with the unmerged netlist to ten digits. The channel
+benches sign off on this netlist through the cell's extracted key, and the sign-off checks
+that it matches the schematic and holds Magic's capacitance. Apart from that, every op of the
+trim session went through gmin stepping from nothing. The session now solves the first op,
+loads the deck again with that solution as nodesets, and checks that every node comes back
+within 0.1 mV, which also shows that the mismatch draw is the same. One reject run at tt under
+`signoff sim` went from 254 s to 51 s.
 
 ## Departures from the plan
 
