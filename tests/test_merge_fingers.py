@@ -32,6 +32,8 @@ def test_fingers_in_both_orientations_become_one_device():
     assert device[:6] == ["X0", "d", "g", "s", "vss", "sky130_fd_pr__nfet_01v8"]
     values = parameters(device)
     assert values["m"] == 3 and values["w"] == 2 and values["l"] == 0.5
+    # the kit's mismatch sigma goes as 1/sqrt(l w mult)
+    assert values["mult"] == 3
     # drain of X0 and X2 (1 + 1) and source of X1 (1): 3 in all
     assert values["ad"] * values["m"] == pytest.approx(3)
     assert values["as"] * values["m"] == pytest.approx(5)
@@ -101,6 +103,8 @@ def test_garbled_or_missing_input_fails(tmp_path):
         merge_fingers.merge(HEAD + "X0 d g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 0.5\n" + TAIL)
     with pytest.raises(NetlistError, match="no ad"):
         merge_fingers.merge(HEAD + "X0 d g s vss sky130_fd_pr__nfet_01v8 pd=4 as=1 ps=4 w=2 l=0.5\n" + TAIL)
+    with pytest.raises(NetlistError, match="mult already set"):
+        merge_fingers.merge(HEAD + "X0 d g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=0.5 mult=2\n" + TAIL)
     with pytest.raises(NetlistError, match="not a number"):
         merge_fingers.merge(HEAD + "X0 d g s vss sky130_fd_pr__nfet_01v8 ad=1x pd=4 as=1 ps=4 w=2 l=0.5\n" + TAIL)
     assert merge_fingers.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1

@@ -10,11 +10,16 @@ r2 out 0 1k
 """
 
 
-def test_operating_point_and_ac_vectors(tmp_path):
-    deck = tmp_path / "divider.sp"
+def divider(folder):
+    deck = folder / "divider.sp"
     deck.write_text(DIVIDER)
-    session = Session(str(tmp_path / "ngspice.log"))
+    session = Session(str(folder / "ngspice.log"))
     session.load(str(deck))
+    return session
+
+
+def test_operating_point_and_ac_vectors(tmp_path):
+    session = divider(tmp_path)
     session.command("op")
     assert session.vector("v(out)")[0] == pytest.approx(0.25)
     session.command("alter r2 = 3k")
@@ -37,18 +42,12 @@ def test_errors_are_raised(tmp_path):
 def test_session_reads_decks_as_the_sign_off_does(tmp_path):
     # The sign-off's decks run in the kit's hsa compatibility mode; a session without it
     # gave the reference 11% more current at code 7 (11.09 against 9.98 uA at tt).
-    deck = tmp_path / "divider.sp"
-    deck.write_text(DIVIDER)
-    session = Session(str(tmp_path / "ngspice.log"))
-    session.load(str(deck))
+    session = divider(tmp_path)
     assert any("compatibility modes selected: hs a" in line.lower() for line in session.lines)
 
 
 def test_operating_point_written_and_read_back_as_nodesets(tmp_path):
-    deck = tmp_path / "divider.sp"
-    deck.write_text(DIVIDER)
-    session = Session(str(tmp_path / "ngspice.log"))
-    session.load(str(deck))
+    session = divider(tmp_path)
     session.command("op")
     session.command(f"wrnodev {tmp_path / 'op.txt'}")
     voltages = node_voltages((tmp_path / "op.txt").read_text())

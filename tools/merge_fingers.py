@@ -45,6 +45,8 @@ def parse_transistor(line):
     for key in ("w", "l") + JUNCTION:
         if key not in parameters:
             raise NetlistError(f"no {key} in: {line}")
+    if "mult" in parameters:
+        raise NetlistError(f"mult already set in: {line}")
     return fields[0], tuple(fields[1:5]), fields[5], parameters
 
 
@@ -95,14 +97,17 @@ def merge(text):
         values["pd"] = group["perimeter"][drain] / count
         values["as"] = group["area"][source] / count
         values["ps"] = group["perimeter"][source] / count
+        # m multiplies the device, and the kit's mismatch divides by sqrt(l w mult), so
+        # mult keeps the spread of the average of count independent fingers
         values["m"] = count
+        values["mult"] = count
         # a device from drain to itself carries both areas on one node
         if drain == source:
             values["ad"] = values["as"] = group["area"][drain] / count / 2
             values["pd"] = values["ps"] = group["perimeter"][drain] / count / 2
-        fields = " ".join(f"{key}={values[key]:.8g}" for key in ("w", "l", "ad", "pd", "as", "ps", "m"))
+        fields = " ".join(f"{key}={values[key]:.8g}" for key in ("w", "l", "ad", "pd", "as", "ps", "m", "mult"))
         extra = " ".join(f"{key}={value:.8g}" for key, value in sorted(values.items())
-                         if key not in ("w", "l", "m") + JUNCTION)
+                         if key not in ("w", "l", "m", "mult") + JUNCTION)
         merged.append(f"{group['name']} {drain} {gate} {source} {bulk} {model} {fields} {extra}".rstrip())
     return "\n".join(merged) + "\n", len(groups), dropped
 

@@ -212,7 +212,13 @@ device, 904 in all against 291 in the schematic, and a channel run took about th
 long as on the schematic. tools/merge_fingers.py (`make merged`) now joins fingers that share
 every terminal and size into one instance with m, carrying their drain and source areas and
 perimeters, and drops dummies whose four terminals are one net. That leaves 179 devices, and
-the channel's output at 1 MHz agrees with the unmerged netlist to ten digits. The channel
+the channel's output at 1 MHz agrees with the unmerged netlist to ten digits. The first
+merged run gave an untrimmed A-to-B mismatch of -4.2 to 4.8% over the 40 samples at tt and
+37.8 dB of rejection after trim, because the kit draws each instance's threshold offset
+with a spread of 1/sqrt(l w mult) and m does not enter it, so a merged device of eight
+fingers had the spread of one. Each merged instance now also carries mult equal to its
+count, which gives the spread of the mean of its fingers, and eight samples at tt came back
+to a mismatch sigma of 0.90% (0.8 to 0.9% before merging). The channel
 benches sign off on this netlist through the cell's extracted key, and the sign-off checks
 that it matches the schematic and holds Magic's capacitance. Apart from that, every op of the
 trim session went through gmin stepping from nothing. The session now solves the first op,
