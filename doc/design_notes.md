@@ -218,7 +218,8 @@ merged run gave an untrimmed A-to-B mismatch of -4.2 to 4.8% over the 40 samples
 with a spread of 1/sqrt(l w mult) and m does not enter it, so a merged device of eight
 fingers had the spread of one. Each merged instance now also carries mult equal to its
 count, which gives the spread of the mean of its fingers, and eight samples at tt came back
-to a mismatch sigma of 0.90% (0.8 to 0.9% before merging). The channel
+to -1.23 to 1.11% with a sigma of 0.90%, where the unmerged netlist gave -1.84 to 1.86%
+over 40 samples. The channel
 benches sign off on this netlist through the cell's extracted key, and the sign-off checks
 that it matches the schematic and holds Magic's capacitance. Apart from that, every op of the
 trim session went through gmin stepping from nothing. The session now solves the first op,
