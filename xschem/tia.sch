@@ -266,7 +266,7 @@ C {lab_pin.sym} -440 90 0 0 {name=l89 lab=vss}
 T {MSLP and MSLN: 2/4 at 2.5 uA, long for output resistance.
 RS1P and RS1N, 3.2 Mohm, set the first-stage common
 mode and a servo DC loop gain of 29 dB.} -800 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -180 0 0 {name=MSSP L=1 W=24 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 -180 0 0 {name=MSSP L=1 W=28 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -220 -180 0 0 {name=l90 lab=ib}
 C {lab_pin.sym} -180 -210 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} -180 -180 0 1 {name=l92 lab=vdd}
@@ -278,7 +278,7 @@ N -180 -150 -180 -100 {lab=syp}
 N -180 -100 -180 -50 {lab=syp}
 N -180 -100 -100 -100 {lab=syp}
 C {lab_pin.sym} -100 -100 0 1 {name=l96 lab=syp}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -180 0 0 {name=MSSN L=1 W=24 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -180 0 0 {name=MSSN L=1 W=28 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 80 -180 0 0 {name=l97 lab=ib}
 C {lab_pin.sym} 120 -210 0 1 {name=l98 lab=vdd}
 C {lab_pin.sym} 120 -180 0 1 {name=l99 lab=vdd}
@@ -290,10 +290,14 @@ N 120 -150 120 -100 {lab=syn}
 N 120 -100 120 -50 {lab=syn}
 N 120 -100 200 -100 {lab=syn}
 C {lab_pin.sym} 200 -100 0 1 {name=l103 lab=syn}
-T {MSSP and MSSN: 3 x MB, 30 uA.
+T {MSSP and MSSN: 3.5 x MB, 35 uA.
 MSOP and MSON: 12 x MSLP, 33 uA. The servo
 output common mode follows from the RSP
-and RSN load, because it has no CMFB.} -240 40 0 0 0.2 0.2 {}
+and RSN load, because it has no CMFB. The
+2 uA surplus flows out into RSP and RSN and
+keeps syp and syn near 0.54 V at ss, so MSOP
+and MSON keep their Vds when the servo sinks
+a mismatch offset.} -240 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 320 -70 0 0 {name=RSZP W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 -100 0 1 {name=l104 lab=syp}
 C {lab_pin.sym} 320 -40 0 1 {name=l105 lab=szp}

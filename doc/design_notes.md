@@ -139,6 +139,17 @@ nets ("undriven node: tail"). Every drawn net that is also reached by name now c
 label, and the new netlists were compared device by device with the old ones. The servo
 MIMs drawn at rot 1 came out with their plates swapped, and are drawn at rot 3.
 
+**Servo output sinking a mismatch offset.** On the extracted core, sample 6 of the ten
+headroom samples at ss left 44.9 mV on MSOP (the servo's second-stage NMOS) at three times
+idle, against at least 50 mV, where the other nine left 80 mV or more on core devices. In
+that sample the servo holds a DC offset of about 9 uA at the TIA inputs, so syp sits at
+0.24 V and syn at 0.55 V. The servo output common mode had been set 3 uA below the inputs
+(MSSP 30 uA against MSOP 33 uA), which put syp and syn at 0.44 V at ss. MSSP and MSSN are
+now 35 uA (W 28), which lifts them to 0.54 V. The same sample then leaves syp at 0.34 V, and
+the ten samples leave 80.2 to 89.6 mV (`signoff sim signoff/touchrx.toml headroom --corner ss
+--samples 10`). The zt, tiadc, loops, noise, startup and headroom rows still hold at tt, ss
+and ff. Where the 9 uA offset of that sample comes from was not traced.
+
 ## Core layout
 
 **Latch-up spacing in the PMOS Z array.** Magic's full rules flagged 90 places where p-diffusion
