@@ -53,6 +53,7 @@ def test_operating_point_written_and_read_back_as_nodesets(tmp_path):
     voltages = node_voltages((tmp_path / "op.txt").read_text())
     assert voltages == {"in": pytest.approx(1), "out": pytest.approx(0.25)}
     assert nodesets("* header\n.ic v(out) = 0.25\n.ic v(in) = 1\n") == ".nodeset v(out)=0.25\n.nodeset v(in)=1.0\n"
+    assert nodesets(".ic v(out) = 0.25\n.ic v(x1.bt2) = 1.8\n", skip=r"\.bt\d$") == ".nodeset v(out)=0.25\n"
 
 
 def test_garbled_or_empty_operating_points_fail():

@@ -10,6 +10,11 @@ TRIM_TEMP = 27.0
 TEST_FREQUENCY = 1e6
 SEED_TOLERANCE = 1e-4
 
+# Trim pins, their inverters and the gates they switch go from rail to rail with a code.
+# Seeded at the first code's levels, an op at another code fails its direct Newton
+# iterations and falls back to gmin stepping, so these nodes are left to the solver.
+TRIM_LOGIC = r"(^|\.)(b[lt]\d(_drive)?|bt[bi]\d|b[bt]\d_[ab]|[pn]gt\d_[ab])$"
+
 DECK = """touchrx trim session
 .include {header}
 .include {netlist}
@@ -44,7 +49,7 @@ class Channel:
         first = self._operating_point("operating_point.txt")
         seeds = os.path.join(folder, "nodeset.spice")
         with open(seeds, "w") as handle:
-            handle.write(nodesets(first))
+            handle.write(nodesets(first, skip=TRIM_LOGIC))
         seeded = os.path.join(folder, "trim_seeded.sp")
         with open(seeded, "w") as handle:
             handle.write(DECK.format(header=header, netlist=netlist, root=root, extra=f"{extra}\n.include {seeds}"))

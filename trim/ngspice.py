@@ -54,9 +54,10 @@ def node_voltages(text):
     return voltages
 
 
-def nodesets(text):
-    """.nodeset lines for the node voltages that wrnodev writes."""
-    return "".join(f".nodeset v({node})={value!r}\n" for node, value in node_voltages(text).items())
+def nodesets(text, skip=None):
+    """.nodeset lines for the node voltages that wrnodev writes, but those that skip matches."""
+    return "".join(f".nodeset v({node})={value!r}\n" for node, value in node_voltages(text).items()
+                   if not (skip and re.search(skip, node)))
 
 
 def _library_path():

@@ -235,8 +235,12 @@ benches sign off on this netlist through the cell's extracted key, and the sign-
 that it matches the schematic and holds Magic's capacitance. Apart from that, every op of the
 trim session went through gmin stepping from nothing. The session now solves the first op,
 loads the deck again with that solution as nodesets, and checks that every node comes back
-within 0.1 mV, which also shows that the mismatch draw is the same. One reject run at tt under
-`signoff sim` went from 254 s to 51 s.
+within 0.1 mV, which also shows that the mismatch draw is the same. The trim pins, their
+inverters and the gates they switch are left out of the nodesets, because they swing from
+rail to rail with the codes, and an op at a new code that started from the first code's logic
+levels still fell back to gmin stepping. One reject run at tt under `signoff sim` went from
+254 s to 51 s with the nodesets, and one trim session from 31 s to 18 s without the logic
+nodes.
 
 ## Departures from the plan
 
