@@ -12,6 +12,10 @@ HEAD = ".subckt cell d g s vdd vss\n"
 TAIL = "Cw0 d s 1e-15\n.ends cell\n"
 
 
+def merge(*lines):
+    return merge_fingers.merge(HEAD + "".join(line + "\n" for line in lines) + TAIL)
+
+
 def devices(text):
     return [line.split() for line in text.splitlines() if line.startswith("X")]
 
@@ -22,12 +26,11 @@ def parameters(fields):
 
 def test_fingers_in_both_orientations_become_one_device():
     # an end finger has more source area than the inner ones
-    text = HEAD + (
-        "X0 d g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=3 ps=8 w=2 l=0.5\n"
-        "X1 s g d vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=0.5\n"
-        "X2 d g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=0.5\n"
-    ) + TAIL
-    merged, count, dropped = merge_fingers.merge(text)
+    merged, count, dropped = merge(
+        "X0 d g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=3 ps=8 w=2 l=0.5",
+        "X1 s g d vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=0.5",
+        "X2 d g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=0.5",
+    )
     (device,) = devices(merged)
     assert device[:6] == ["X0", "d", "g", "s", "vss", "sky130_fd_pr__nfet_01v8"]
     values = parameters(device)
@@ -44,11 +47,10 @@ def test_fingers_in_both_orientations_become_one_device():
 
 
 def test_the_first_finger_sets_the_orientation():
-    text = HEAD + (
-        "X1 s g d vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=0.5\n"
-        "X0 d g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=3 ps=8 w=2 l=0.5\n"
-    ) + TAIL
-    merged, _, _ = merge_fingers.merge(text)
+    merged, _, _ = merge(
+        "X1 s g d vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=0.5",
+        "X0 d g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=3 ps=8 w=2 l=0.5",
+    )
     (device,) = devices(merged)
     assert device[:4] == ["X1", "s", "g", "d"]
     values = parameters(device)
@@ -58,25 +60,23 @@ def test_the_first_finger_sets_the_orientation():
 
 
 def test_other_sizes_gates_and_bodies_stay_apart():
-    text = HEAD + (
-        "X0 d g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=0.5\n"
-        "X1 d g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=1\n"
-        "X2 d s s vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=0.5\n"
-        "X3 d g s vdd sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=0.5\n"
-        "X4 d g s vss sky130_fd_pr__nfet_01v8_lvt ad=1 pd=4 as=1 ps=4 w=2 l=0.5\n"
-    ) + TAIL
-    merged, count, _ = merge_fingers.merge(text)
+    merged, count, _ = merge(
+        "X0 d g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=0.5",
+        "X1 d g s vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=1",
+        "X2 d s s vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=0.5",
+        "X3 d g s vdd sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=0.5",
+        "X4 d g s vss sky130_fd_pr__nfet_01v8_lvt ad=1 pd=4 as=1 ps=4 w=2 l=0.5",
+    )
     assert count == 5
     assert [fields[0] for fields in devices(merged)] == ["X0", "X1", "X2", "X3", "X4"]
 
 
 def test_shorted_dummies_are_dropped_and_tied_ones_kept():
-    text = HEAD + (
-        "X0 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1.5k ps=4 w=2 l=0.5\n"
-        "X1 vdd vdd vdd vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=0.5\n"
-        "X2 d vss d vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2 ps=6 w=2 l=0.5\n"
-    ) + TAIL
-    merged, count, dropped = merge_fingers.merge(text)
+    merged, count, dropped = merge(
+        "X0 vss vss vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1.5k ps=4 w=2 l=0.5",
+        "X1 vdd vdd vdd vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=0.5",
+        "X2 d vss d vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2 ps=6 w=2 l=0.5",
+    )
     assert (count, dropped) == (2, 1)
     kept = devices(merged)
     assert [fields[0] for fields in kept] == ["X1", "X2"]
@@ -86,11 +86,10 @@ def test_shorted_dummies_are_dropped_and_tied_ones_kept():
 
 
 def test_capacitors_and_suffixes_pass_through():
-    text = HEAD + (
-        "X9 d s sky130_fd_pr__cap_mim_m3_1 l=30 w=30\n"
-        "X0 d g s vss sky130_fd_pr__nfet_01v8 ad=2.5k pd=4 as=1 ps=4 w=2 l=500m\n"
-    ) + TAIL
-    merged, count, _ = merge_fingers.merge(text)
+    merged, count, _ = merge(
+        "X9 d s sky130_fd_pr__cap_mim_m3_1 l=30 w=30",
+        "X0 d g s vss sky130_fd_pr__nfet_01v8 ad=2.5k pd=4 as=1 ps=4 w=2 l=500m",
+    )
     assert "X9 d s sky130_fd_pr__cap_mim_m3_1 l=30 w=30" in merged
     values = parameters(devices(merged)[1])
     assert values["ad"] == 2500 and values["l"] == 0.5
