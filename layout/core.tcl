@@ -338,7 +338,7 @@ proc brow {name model w l x y cells rail gpre dpre flip} {
     set first [expr {$flip ? "*_b" : "*_a"}]
     set second [expr {$flip ? "*_a" : "*_b"}]
     set gnets [concat [lsearch -all -inline $gnets $first] [lsearch -all -inline $gnets $second] \
-        [lsearch -all -inline -not [lsearch -all -inline -not $gnets *_a] *_b]]
+        [lsearch -all -inline -not -regexp $gnets {_[ab]$}]]
     set i 0
     foreach net $gnets {
         set yt($net) [expr {$ygp + 0.8 + $i * 0.6}]

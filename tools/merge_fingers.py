@@ -1,15 +1,16 @@
 """Merge the parallel fingers of an extracted netlist into one instance each."""
 
 import argparse
+import os
 import re
 import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+
+from netlist_text import NetlistError, join_continuations  # noqa: E402
+
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 JUNCTION = ("ad", "pd", "as", "ps")
-
-
-class NetlistError(Exception):
-    pass
 
 
 def number(text):
@@ -17,18 +18,6 @@ def number(text):
     if not match:
         raise NetlistError(f"not a number: {text}")
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError("continuation with no line before it")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def parse_transistor(line):
@@ -52,7 +41,7 @@ def parse_transistor(line):
 
 def merge(text):
     """The netlist with parallel fingers as one instance and shorted dummies dropped."""
-    lines = logical_lines(text)
+    lines = join_continuations(text)
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise NetlistError("no .subckt")
     output = []
