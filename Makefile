@@ -6,8 +6,11 @@ CELLS := ref core tia buf
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FRAME_RUN := build/signoff/touchrx.sim.frame/spec/frame/tt
+SIGNOFF_RUN := build/signoff/touchrx
+MODEL_RUN := build/signoff/touchrx.sim.model/spec/model/tt
+RECORDS := records_lin records_frame records_trim
 
-.PHONY: all netlists layout merged layout_plot frame unit test plots clean
+.PHONY: all netlists layout merged layout_plot frame unit test plots datasheet model_tt records $(RECORDS) clean
 
 all: frame
 
@@ -57,6 +60,23 @@ plots: frame layout_plot
 	cp build/frame_spectrum.png doc/frame_spectrum.png
 	signoff sim signoff/touchrx.toml zt --corner tt
 	python3 tools/plot_response.py build/signoff/touchrx.sim.zt/spec/zt/tt/zt.txt doc/transimpedance.png
+
+# doc/datasheet.md and its plots from a finished signoff run signoff/touchrx.toml, which this does not start
+datasheet:
+	@test -n "$(RUN)" || { echo 'datasheet: name the sign-off run, e.g. make datasheet RUN="signoff run signoff/touchrx.toml, commit abc1234"'; exit 1; }
+	python3 tools/datasheet.py $(SIGNOFF_RUN) --run "$(RUN)"
+
+# the model fitted at tt, which the records run on
+model_tt: netlists merged
+	signoff sim signoff/touchrx.toml model --corner tt
+
+# Records too long for CI, run on the model into build/records. All three run even when
+# one fails. The trim record reads values.csv of a finished signoff run signoff/touchrx.toml.
+records: model_tt
+	python3 -m model.records lin frame trim --model $(MODEL_RUN) --out build/records
+
+$(RECORDS): model_tt
+	python3 -m model.records $(@:records_%=%) --model $(MODEL_RUN) --out build/records
 
 clean:
 	rm -rf build

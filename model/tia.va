@@ -1,0 +1,51 @@
+// Fully differential high-pass TIA: transimpedance, second-order high-pass, upper pole
+`include "disciplines.vams"
+
+module touchrx_tia(inp, inn, outp, outn, vcm, settle, vdd, vss);
+    inout inp, inn, outp, outn, vcm, settle, vdd, vss;
+    electrical inp, inn, outp, outn, vcm, settle, vdd, vss;
+    electrical first, second, upper;
+
+    // virtual ground: input resistance to its operating level
+    parameter real rin = 100.0 from (0:inf);
+    parameter real vin = 0.55;
+
+    // mid-band transimpedance, high-pass corner and Q, upper pole
+    parameter real rt = 5e3;
+    parameter real f0 = 10e3 from (0:inf);
+    parameter real q = 0.7 from (0:inf);
+    parameter real fp = 6e6 from (0:inf);
+
+    // output common mode over vcm
+    parameter real offset = 0.0;
+
+    parameter real idle = 0.0;
+
+    real ip, in, x, y, w0, settling;
+
+    analog begin
+        w0 = 2.0 * 3.14159265358979 * f0;
+
+        // input port
+        ip = (V(inp, vss) - vin) / rin;
+        in = (V(inn, vss) - vin) / rin;
+        I(inp, vss) <+ ip;
+        I(inn, vss) <+ in;
+        x = rt * 0.5 * (ip - in);
+
+        // high-pass y = x s^2 / (s^2 + s w0 / q + w0^2), from two integrator states;
+        // settle high clears both states and passes x flat
+        settling = V(settle, vss) > 0.5 * V(vdd, vss);
+        y = x - (1 - settling) * (V(first) / q + V(second));
+        I(first) <+ ddt(V(first)) - w0 * ((1 - settling) * y - settling * V(first));
+        I(second) <+ ddt(V(second)) - w0 * ((1 - settling) * V(first) - settling * V(second));
+
+        // upper pole
+        I(upper) <+ V(upper) - y + ddt(V(upper) / (2.0 * 3.14159265358979 * fp));
+
+        V(outp, vss) <+ V(vcm, vss) + offset + 0.5 * V(upper);
+        V(outn, vss) <+ V(vcm, vss) + offset - 0.5 * V(upper);
+
+        I(vdd, vss) <+ idle;
+    end
+endmodule

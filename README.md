@@ -103,9 +103,22 @@ extracted core and draws the built GDS: doc/frame_spectrum.png is the output spe
 frame bench, doc/transimpedance.png the transimpedance of the zt bench and
 doc/core_layout.png the drawn core.
 
-The channel gain of the Verilog-A model against the transistors is not measured yet, because
-the model is not built. signoff/pending lists it with the other parts still to come: the
-model, the two planted circuit faults and the datasheet.
+The Verilog-A model of the channel (model/) is fitted at each corner by the `model` bench
+from block runs on the extracted core, and its channel gain from TX A to the output at 1 MHz
+is held within 0.5 dB of the transistors' (row model_agreement). It misses by 0.0052 dB at tt, 0.0043 dB at ss and 0.0109 dB at ff.
+Its transimpedance at 1 MHz, held to at least 4 kohm by the project's row
+model_transimpedance, is 5,492 ohm at tt, 6,029 ohm at ss and 4,881 ohm at ff. Both are from `signoff sim signoff/touchrx.toml model` at each corner. doc/records.md holds the records that run on the model
+(linearity over amplitude, a 32-period frame spectrum and the trim statistics of 10,000
+draws), with the model's limits. Two planted circuit faults are caught by `signoff run
+signoff/touchrx.toml`: TIA feedback resistors drawn too short (tests/faults/tia_rf_short.patch)
+fail model_transimpedance, and bias_trim wired in reverse bit order at the top level
+(tests/faults/bias_trim_reversed.patch) fails bias_accuracy.
+
+doc/datasheet.md is the datasheet of the IP: pins, operating conditions, the production trim,
+the behavioural model and the results table of every row with its worst value, its corner
+and whether it comes from the model, the schematic or the extracted core, with its plots.
+`make datasheet RUN="..."` builds its table and plots from a finished `signoff run
+signoff/touchrx.toml`.
 
 ## Pins
 
@@ -142,7 +155,7 @@ doc/design_notes.md the failures met during design.
 ## Building and testing
 
 The project needs these tools on the PATH: `signoff` (the sign-off command), ngspice with
-libngspice, xschem, Magic, Netgen and KLayout, with the SKY130 kit under `$PDK_ROOT`.
+libngspice, OpenVAF, xschem, Magic, Netgen and KLayout, with the SKY130 kit under `$PDK_ROOT`.
 Python 3 needs numpy, matplotlib and pytest, and `$PYTHON_EXE` (default /opt/eda/bin/python3)
 needs KLayout's module for the layout plot. `.ci/run` installs the packages and runs the
 whole check. On 8 cores it took 1,319 s (22 minutes) for `make clean` and `make test`, in a
@@ -162,6 +175,8 @@ extracted core").
 | `make merged` | Extracts the drawn core with `signoff extract` and merges its parallel fingers into build/layout/core_merged.spice, the netlist that the channel benches simulate |
 | `make test` | Unit tests, then `signoff run` on every configuration in signoff/ (core, crossings, touchrx), then prints signoff/pending |
 | `make plots` | Refreshes the plots in doc/ from the frame and zt runs at tt and the built GDS |
+| `make datasheet RUN="..."` | Rebuilds the results table and plots of doc/datasheet.md from the last `signoff run signoff/touchrx.toml`, named by RUN |
+| `make records` | Fits the model at tt and runs the three records of doc/records.md into build/records |
 | `signoff sim signoff/touchrx.toml BENCH --corner tt` | One bench at one corner, while designing |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that

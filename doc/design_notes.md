@@ -242,6 +242,31 @@ levels still fell back to gmin stepping. One reject run at tt under `signoff sim
 254 s to 51 s with the nodesets, and one trim session from 31 s to 18 s without the logic
 nodes.
 
+## Channel model
+
+**Z copies are not one pole.** The first model gave each Z copy one pole, fitted from 10 kHz
+to 5 MHz, and the fit missed the core's sweep by 0.19 dB at tt. The copies rise by about 1%
+towards a peak near 12 MHz while their phase lags, 0.06 rad at 1 MHz, which one pole can't
+do. Each copy now has a pole pair, fitted up to 3 MHz, where it holds to 0.01 dB and 0.07
+degrees at tt, ss and ff.
+
+**X impedance at ss.** rx + s lx fitted the X port at tt but missed it by 0.57 dB and 13
+degrees at ss, where the real part climbs from 12 ohm at 10 kHz to 28 ohm at 1.6 MHz. The
+port is now rx + s lx / (1 + s tx), fitted up to 3 MHz, which puts the loop's pole at 17 MHz
+at ss and 32 MHz at tt.
+
+**TIA above the band.** The TIA's response falls more slowly above 2 MHz than its one upper
+pole allows, and below 20 kHz its servo leaves a floor of about 150 ohm instead of a second
+zero at DC. Fitted from 30 kHz to 3 MHz, the miss reached 0.57 dB at ss near 3 MHz. The fit
+now covers 30 kHz to 2 MHz, the sideband band with a little room, and misses by less than
+0.01 dB at 1 MHz. The model's upper -3 dB frequency is therefore not the channel's, and the
+bandwidth row stays on the transistors.
+
+**Static transfer by DC sweep.** A DC sweep of current into X fell back to gmin stepping at
+every point and took 42 s a conveyor. The core's block run now ramps the current slowly in a
+transient (100 us from minus to plus three times the peak electrode current), which takes
+about 7 s and agrees with the DC sweep within 0.2% at the ends of the range (tt).
+
 ## Departures from the plan
 
 The circuit follows the plan except in these places. Operating points are from the block
