@@ -505,8 +505,14 @@ def plot_model(responses, path, run, mark):
         color = CORNER_COLORS.get(corner)
         gain.semilogx(frequency, 20 * np.log10(np.abs(transistor)), color=color, label=corner)
         gain.semilogx(frequency, 20 * np.log10(np.abs(model)), color=color, linestyle="--")
-        phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(transistor))), color=color)
-        phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(model))), color=color, linestyle="--")
+        # below 20 kHz the two differ by more than a half turn, so each is unwrapped on its
+        # own and the model is put on the transistors' branch at 1 MHz
+        transistor_phase = np.degrees(np.unwrap(np.angle(transistor)))
+        model_phase = np.degrees(np.unwrap(np.angle(model)))
+        at_test = int(np.argmin(np.abs(np.log(frequency / 1e6))))
+        model_phase += 360 * np.round((transistor_phase[at_test] - model_phase[at_test]) / 360)
+        phase.semilogx(frequency, transistor_phase, color=color)
+        phase.semilogx(frequency, model_phase, color=color, linestyle="--")
     gain.set_ylabel("gain (dB)")
     phase.set_ylabel("phase (deg)")
     for axes in (gain, phase):

@@ -14,9 +14,9 @@ and a plot to build/records/NAME.png. `make records_lin`, `make records_frame` a
 `make records_trim` run the model bench and then one record. A record that fails writes
 its reason into its NAME.txt, the others still run, and the command exits non-zero.
 
-The figures below are from one run of `make records` on commit 2be4ba9, with the model files
-as they were in the work tree at the time (model/ is not yet committed), on one core. The
-whole run took 88 s, most of it the model bench. That model bench printed a
+The figures below are from one run of `make records` on one core, in the fresh clone of
+commit cb2296d in which `.ci/run` had just passed, so the trim record read that CI run's
+values.csv. The whole run took 89 s, most of it the model bench. That model bench printed a
 model-to-transistor error at 1 MHz of 0.0052127 dB in gain and 0.15004 degrees in phase, and
 a model transimpedance of 5,492.3 ohm. None of the three records failed. The plots in this
 page are build/records/lin.png, frame.png and trim.png of that run, copied to
@@ -83,8 +83,8 @@ is left of the start-up, largest at the lowest bin and falling towards 5 MHz, an
 29 dB when the window starts 40 us later. This is what we expect, because every product of a
 stimulus that repeats in 20 us falls on the 50 kHz grid. On the model, the frame bench's one
 20 us window therefore misses no off-grid component. The frame bench on the extracted core at
-tt prints frame_offgrid_db = 46.9582 (build/signoff/touchrx/spec/frame/tt, the same sign-off
-run whose values the trim record reads), against the model's 70.45 dB.
+tt prints frame_offgrid_db = 46.9494 (build/signoff/touchrx/spec/frame/tt of the same CI run),
+against the model's 70.45 dB.
 
 ![Spectrum of the touched frame over 32 envelope periods, model of the extracted core at tt](records_frame.png)
 
@@ -94,8 +94,8 @@ The reject bench reports the A-to-B gain mismatch of each mismatch sample before
 gain_mismatch, figure reject.mismatch_pct). It is the in-phase part of the untouched residual
 over A's response at code 16, positive when B is short. The record reads the 40 values at tt
 from build/signoff/touchrx/spec/values.csv, left by the last `signoff run
-signoff/touchrx.toml` in the work tree, and fails if the file or the rows are missing. Their
-mean is 0.00632293 % and their sample standard deviation 0.798453 %. From that normal
+signoff/touchrx.toml`, and fails if the file or the rows are missing. Their mean is
+0.00603779 % and their sample standard deviation 0.798442 %. From that normal
 distribution the record draws 10,000 mismatches with numpy's default_rng and seed 1.
 
 The model's responses come from one AC deck at 1 MHz, which gives the differential output
@@ -115,20 +115,20 @@ response and nothing else.
 
 | Rejection at 1 MHz | Trimmed | Untrimmed (code 16) |
 |---|---|---|
-| Least | 58.3916 dB | 30.0457 dB |
-| 0.1 percentile | 58.4723 dB | 31.2822 dB |
-| 1 percentile | 58.5907 dB | 33.6413 dB |
-| 5 percentile | 58.9702 dB | 36.1973 dB |
-| 10 percentile | 59.4485 dB | 37.7346 dB |
-| Median | 64.6961 dB | 45.3491 dB |
-| 90 percentile | 77.9917 dB | 59.6933 dB |
-| Greatest | 85.4278 dB | 85.4275 dB |
+| Least | 58.3982 dB | 30.0466 dB |
+| 0.1 percentile | 58.477 dB | 31.2832 dB |
+| 1 percentile | 58.5962 dB | 33.6407 dB |
+| 5 percentile | 58.9691 dB | 36.196 dB |
+| 10 percentile | 59.4404 dB | 37.7328 dB |
+| Median | 64.685 dB | 45.3518 dB |
+| 90 percentile | 77.9959 dB | 59.6932 dB |
+| Greatest | 85.4277 dB | 85.42 dB |
 | Draws below 40 dB, of 10,000 | 0 | 2,065 |
-| Draws below 50 dB, of 10,000 | 0 | 6,960 |
+| Draws below 50 dB, of 10,000 | 0 | 6,961 |
 
 The codes found run from 3 to 29, so no draw ran out of trim range. After trim the
 residual is at most about half a balance step (near 0.12 %), which keeps every draw above
-58.39 dB. No draw passes 85.43 dB, trimmed or not, because the model's A and B differ in
+58.40 dB. No draw passes 85.43 dB, trimmed or not, because the model's A and B differ in
 phase by 53.5315 urad at 1 MHz, which the balance code cannot remove.
 
 Before trim, about one draw in five is under 40 dB. After trim none is under 50 dB, but the
