@@ -29,40 +29,49 @@ def write_model(path, rows):
     return write(path, "\n".join(lines) + "\n")
 
 
-# worst value
+# the sign-off's table
 
-@pytest.mark.parametrize("entries", [
-    [("tt", 45.0, "dB"), ("ss sample 3", 42.0, "dB")],
-    [("ss sample 3", 42.0, "dB"), ("tt", 45.0, "dB")],
-])
-def test_worst_of_a_min_row(entries):
-    assert datasheet.worst({"name": "rejection", "min": 40}, entries) == (42.0, "ss sample 3")
-
-
-@pytest.mark.parametrize("entries", [
-    [("tt", 0.3, "dB"), ("ff panel=1", 0.5, "dB")],
-    [("ff panel=1", 0.5, "dB"), ("tt", 0.3, "dB")],
-])
-def test_worst_of_a_max_row(entries):
-    assert datasheet.worst({"name": "flatness", "max": 1.0}, entries) == (0.5, "ff panel=1")
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Untouched rejection at 1 MHz after trim | at least 40 | 45.79 | dB | ss sample 38 | 45.79 | 80.339 | met on the schematic |
+| Bias drift, reported | no limit | 10.319 | % | tt | 10.319 | 10.583 | measured on the schematic (stretch) |
+"""
+ROWS = [
+    {"name": "rejection", "figure": "reject.rejection_db", "min": 40, "about": "Untouched rejection at 1 MHz after trim"},
+    {"name": "bias_drift", "figure": "bias.drift_pct", "stretch": True, "about": "Bias drift, reported"},
+]
 
 
-def test_worst_of_a_row_with_both_limits():
-    entries = [("tt", 9.0, ""), ("ss", 1.5, ""), ("ff", 6.0, "")]
-    assert datasheet.worst({"name": "window", "min": 1, "max": 10}, entries) == (1.5, "ss")
+def test_table_lines_take_the_sign_off_figures(tmp_path):
+    entries = datasheet.read_table(write(os.path.join(tmp_path, "table.md"), TABLE), ROWS)
+    assert datasheet.table_line(ROWS[0], entries[0], "extracted core") == [
+        "`rejection`", ROWS[0]["about"], "at least 40 dB", "45.79 dB", "ss sample 38", "extracted core", "met"]
+    assert datasheet.table_line(ROWS[1], entries[1], "schematic")[2:] == [
+        "reported", "10.319 to 10.583 %", "all runs", "schematic", "measured (stretch)"]
 
 
-def test_reported_row_gives_its_range():
-    row = {"name": "drift", "unit": "%", "stretch": True}
-    line = datasheet.table_line(row, [("tt", 10.3, "%"), ("ss", 10.6, "%"), ("ff", 10.1, "%")], CORNERS, "schematic")
-    assert line[3:] == ["10.1 to 10.6 %", "ff to ss", "schematic", "reported"]
+def test_table_in_another_order_fails(tmp_path):
+    path = write(os.path.join(tmp_path, "table.md"), TABLE)
+    with pytest.raises(DatasheetError, match="expected the row bias_drift"):
+        datasheet.read_table(path, ROWS[::-1])
 
 
-def test_unmeasured_and_incomplete_rows_stay_visible():
-    row = {"name": "noise", "max": 40, "unit": "pA/rtHz"}
-    assert datasheet.table_line(row, [], CORNERS, "extracted core")[-1] == "not measured"
-    line = datasheet.table_line(row, [("tt", 17.0, "pA/rtHz"), ("ss", 15.0, "pA/rtHz")], CORNERS, "extracted core")
-    assert line[-1] == "incomplete: no value at ff"
+def test_table_short_of_rows_fails(tmp_path):
+    path = write(os.path.join(tmp_path, "table.md"), TABLE)
+    with pytest.raises(DatasheetError, match="2 rows, the configuration has 3"):
+        datasheet.read_table(path, ROWS + [dict(ROWS[0], name="again")])
+
+
+def test_garbled_table_fails(tmp_path):
+    path = write(os.path.join(tmp_path, "table.md"), TABLE.replace("| 45.79 | dB |", "| 45.79 dB |"))
+    with pytest.raises(DatasheetError, match="7 cells"):
+        datasheet.read_table(path, ROWS)
+
+
+def test_unmeasured_row_stays_visible(tmp_path):
+    entries = datasheet.read_table(write(os.path.join(tmp_path, "table.md"),
+                                         TABLE.replace("| 45.79 | dB | ss sample 38 | 45.79 | 80.339 |", "|  | dB |  |  |  |")), ROWS)
+    assert datasheet.table_line(ROWS[0], entries[0], "extracted core")[3] == "not measured"
 
 
 # netlist marking
@@ -94,7 +103,7 @@ def test_row_marking_follows_the_cells_of_its_bench(tmp_path):
 
 # missing and garbled inputs
 
-def test_missing_values_csv_fails(tmp_path, capsys):
+def test_missing_table_fails(tmp_path, capsys):
     limits = write(os.path.join(tmp_path, "limits.toml"),
                    '[[corner]]\nname = "tt"\n\n[[spec]]\nname = "power"\nfigure = "power.power_mw"\nmax = 3\n')
     config = write(os.path.join(tmp_path, "config.toml"), f'include = "{limits}"\n')
@@ -104,13 +113,13 @@ def test_missing_values_csv_fails(tmp_path, capsys):
     status = datasheet.main([rundir, "--run", "test run", "--config", config, "--datasheet", document,
                              "--plots", os.path.join(tmp_path, "doc")])
     assert status == 1
-    assert "values.csv: missing" in capsys.readouterr().err
+    assert "table.md: missing" in capsys.readouterr().err
 
 
 def test_garbled_values_csv_fails(tmp_path):
     path = write(os.path.join(tmp_path, "values.csv"), "row,where,value,unit,netlist\npower,tt,2.1x,mW,schematic\n")
     with pytest.raises(DatasheetError, match="not a number"):
-        datasheet.read_values(path, CORNERS)
+        datasheet.read_values(path)
 
 
 def test_reject_logs_are_read(tmp_path):
@@ -145,7 +154,7 @@ def test_reject_corner_short_of_samples_fails(tmp_path):
 
 def test_reject_log_from_another_run_fails(tmp_path):
     write_reject(str(tmp_path), 40)
-    values = {"rejection": [("tt sample 2", 48.0, "dB")]}
+    values = {"rejection": {"tt sample 2": 48.0}}
     with pytest.raises(DatasheetError, match="another run"):
         datasheet.read_reject(str(tmp_path), CORNERS, 40, values, "rejection")
 

@@ -18,6 +18,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 EXTRACTED_LINE = "* core, extracted by the project"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 MODEL_HEADER = ["frequency_hz", "model_re", "model_im", "transistor_re", "transistor_im"]
 BAND_HZ = (50e3, 1.65e6)
 CORNER_COLORS = {"tt": "tab:blue", "ss": "tab:orange", "ff": "tab:green"}
@@ -136,31 +137,74 @@ def marking(row, rundir, core, cache):
     return "no cell (bench netlist)"
 
 
-# values.csv
+# the sign-off's table and values
 
-def parse_where(where, corners):
-    """(corner, sample or None, {parameter: value}) of a values.csv place such as 'ss sample 38'."""
-    tokens = where.split()
-    if not tokens or tokens[0] not in corners:
-        raise DatasheetError(f"place {where!r} names no corner of the configuration")
-    sample, parameters = None, {}
-    index = 1
-    while index < len(tokens):
-        token = tokens[index]
-        if token == "sample" and index + 1 < len(tokens) and tokens[index + 1].isdigit():
-            sample = int(tokens[index + 1])
-            index += 2
-        elif "=" in token:
-            name, value = token.split("=", 1)
-            parameters[name] = value
-            index += 1
-        else:
-            raise DatasheetError(f"place {where!r}: unreadable part {token!r}")
-    return tokens[0], sample, parameters
+def cells_of(line):
+    return [cell.strip() for cell in line.strip().strip("|").split("|")]
 
 
-def read_values(path, corners):
-    """Row name to a list of (where, value, unit)."""
+def read_table(path, rows):
+    """The sign-off's own judgement of each row, from its spec/table.md, in the configuration's order."""
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: missing; the sign-off run did not finish")
+    with open(path) as handle:
+        lines = [line for line in handle if line.startswith("|")]
+    if len(lines) < 2 or cells_of(lines[0]) != TABLE_HEADER:
+        raise DatasheetError(f"{path}: header {cells_of(lines[0]) if lines else None}, expected {TABLE_HEADER}")
+    entries = [dict(zip(TABLE_HEADER, cells_of(line))) for line in lines[2:]]
+    if len(entries) != len(rows):
+        raise DatasheetError(f"{path}: {len(entries)} rows, the configuration has {len(rows)}")
+    for number, (row, entry, line) in enumerate(zip(rows, entries, lines[2:]), 3):
+        if len(cells_of(line)) != len(TABLE_HEADER):
+            raise DatasheetError(f"{path}:{number}: {len(cells_of(line))} cells, expected {len(TABLE_HEADER)}")
+        if entry["Row"] != row.get("about", row["name"]):
+            raise DatasheetError(f"{path}:{number}: row {entry['Row']!r}, expected the row {row['name']}")
+    return entries
+
+
+def measured(text):
+    try:
+        return math.isfinite(float(text))
+    except ValueError:
+        return False
+
+
+def table_line(row, entry, mark):
+    """Our line of a row: the sign-off's limit, worst, place and status, with the netlist that was simulated."""
+    suffix = f" {entry['Unit']}" if entry["Unit"] else ""
+    limited = entry["Limit"] != "no limit"
+    limit = f"{entry['Limit']}{suffix}" if limited else "reported"
+    if limited and row.get("stretch"):
+        limit += " (stretch)"
+
+    # the sign-off names the netlist in its status, which the Netlist column gives
+    status = re.sub(r" on the (schematic|layout)\b", "", entry["Status"])
+    if not measured(entry["Worst"]):
+        return [f"`{row['name']}`", entry["Row"], limit, "not measured", "", mark, status]
+    if limited:
+        value, where = f"{entry['Worst']}{suffix}", entry["Where"]
+    elif entry["Least"] == entry["Greatest"]:
+        value, where = f"{entry['Least']}{suffix}", entry["Where"]
+    else:
+        value, where = f"{entry['Least']} to {entry['Greatest']}{suffix}", "all runs"
+    return [f"`{row['name']}`", entry["Row"], limit, value, where, mark, status]
+
+
+def results_table(rows, entries, rundir, core):
+    cache = {}
+    lines = ["| Row | Figure | Limit | Worst | Where | Netlist | Status |", "|---|---|---|---|---|---|---|"]
+    unmeasured = 0
+    for row, entry in zip(rows, entries):
+        unmeasured += not measured(entry["Worst"])
+        mark = marking(row, rundir, core, cache)
+        if measured(entry["Worst"]) and mark == "not run":
+            raise DatasheetError(f"row {row['name']} has values but {rundir}/spec has no run of its bench")
+        lines.append("| " + " | ".join(cell.replace("|", "/") for cell in table_line(row, entry, mark)) + " |")
+    return "\n".join(lines), unmeasured
+
+
+def read_values(path):
+    """Row name to {place: value} of the sign-off's values.csv."""
     if not os.path.isfile(path):
         raise DatasheetError(f"{path}: missing; the sign-off run did not finish")
     values = {}
@@ -172,144 +216,13 @@ def read_values(path, corners):
         for line_number, fields in enumerate(reader, 2):
             if len(fields) != len(VALUES_HEADER):
                 raise DatasheetError(f"{path}:{line_number}: {len(fields)} fields, expected {len(VALUES_HEADER)}")
-            row, where, text, unit, _ = fields
+            row, where, text = fields[:3]
             try:
                 value = float(text)
             except ValueError:
                 raise DatasheetError(f"{path}:{line_number}: value {text!r} is not a number")
-            if not math.isfinite(value):
-                raise DatasheetError(f"{path}:{line_number}: value {text!r} is not finite")
-            try:
-                parse_where(where, corners)
-            except DatasheetError as error:
-                raise DatasheetError(f"{path}:{line_number}: {error}")
-            values.setdefault(row, []).append((where, value, unit))
-    if not values:
-        raise DatasheetError(f"{path}: no values")
+            values.setdefault(row, {})[where] = value
     return values
-
-
-def worst(row, entries):
-    """(value, where) with the least margin to the row's limits; the first of equals."""
-    low, high = row.get("min"), row.get("max")
-    if low is None and high is None:
-        raise DatasheetError(f"row {row['name']} has no limit, so no worst value")
-
-    def margin(entry):
-        _, value, _ = entry
-        margins = []
-        if low is not None:
-            margins.append(value - low)
-        if high is not None:
-            margins.append(high - value)
-        return min(margins)
-
-    where, value, _ = min(entries, key=margin)
-    return value, where
-
-
-def holds(row, value):
-    low, high = row.get("min"), row.get("max")
-    return (low is None or value >= low) and (high is None or value <= high)
-
-
-def missing_places(row, entries, corners):
-    """What the row should cover and values.csv lacks, as short phrases."""
-    wanted = row.get("corners", corners)
-    samples = row.get("samples")
-    grid = row.get("at", {})
-    combinations = [{}]
-    for name, options in grid.items():
-        options = options if isinstance(options, list) else [options]
-        combinations = [dict(before, **{name: option}) for before in combinations for option in options]
-
-    def same(given, option):
-        try:
-            return float(given) == float(option)
-        except (TypeError, ValueError):
-            return str(given) == str(option)
-
-    places = [parse_where(where, corners) for where, _, _ in entries]
-    gaps = []
-    for corner in wanted:
-        present = [place for place in places if place[0] == corner]
-        if not present:
-            gaps.append(f"no value at {corner}")
-            continue
-        if samples:
-            drawn = {sample for _, sample, _ in present if sample is not None}
-            if len(drawn) < samples:
-                gaps.append(f"{len(drawn)} of {samples} samples at {corner}")
-        for combination in combinations:
-            if not any(all(name in parameters and same(parameters[name], option) for name, option in combination.items())
-                       for _, _, parameters in present):
-                text = " ".join(f"{name}={option}" for name, option in combination.items())
-                gaps.append(f"no value at {corner} {text}")
-    return gaps
-
-
-def number(value):
-    return f"{value:.4g}"
-
-
-def limit_text(row, unit):
-    low, high = row.get("min"), row.get("max")
-    suffix = f" {unit}" if unit else ""
-    if low is not None and high is not None:
-        text = f"{number(low)} to {number(high)}{suffix}"
-    elif low is not None:
-        text = f"at least {number(low)}{suffix}"
-    elif high is not None:
-        text = f"at most {number(high)}{suffix}"
-    else:
-        return "reported"
-    return f"{text} (stretch)" if row.get("stretch") else text
-
-
-def table_line(row, entries, corners, mark):
-    unit = row.get("unit") or (entries[0][2] if entries else "")
-    suffix = f" {unit}" if unit else ""
-    cells = [f"`{row['name']}`", row.get("about", ""), limit_text(row, unit)]
-    if not entries:
-        return cells + ["not measured", "", mark, "not measured"]
-
-    if row.get("min") is None and row.get("max") is None:
-        least = min(entries, key=lambda entry: entry[1])
-        greatest = max(entries, key=lambda entry: entry[1])
-        if least[1] == greatest[1]:
-            cells += [f"{number(least[1])}{suffix}", least[0]]
-        else:
-            cells += [f"{number(least[1])} to {number(greatest[1])}{suffix}", f"{least[0]} to {greatest[0]}"]
-        status = "reported"
-    else:
-        value, where = worst(row, entries)
-        cells += [f"{number(value)}{suffix}", where]
-        status = "met" if holds(row, value) else "missed"
-        if row.get("stretch"):
-            status = f"stretch {status}"
-
-    gaps = missing_places(row, entries, corners)
-    if gaps:
-        status = f"incomplete: {', '.join(gaps)}"
-    return cells + [mark, status]
-
-
-def results_table(rows, values, corners, rundir, core):
-    unknown = sorted(set(values) - {row["name"] for row in rows})
-    if unknown:
-        raise DatasheetError(f"values.csv holds rows that the configuration lacks: {', '.join(unknown)}")
-    cache = {}
-    lines = ["| Row | Figure | Limit | Worst | Where | Netlist | Status |", "|---|---|---|---|---|---|---|"]
-    unmeasured = 0
-    for row in rows:
-        entries = values.get(row["name"], [])
-        unmeasured += not entries
-        mark = marking(row, rundir, core, cache)
-        if entries and mark == "not run":
-            raise DatasheetError(f"row {row['name']} has values but {rundir}/spec has no run of its bench")
-        cells = table_line(row, entries, corners, mark)
-        lines.append("| " + " | ".join(cell.replace("|", "/") for cell in cells) + " |")
-    return "\n".join(lines), unmeasured
 
 
 # run folders
@@ -380,7 +293,7 @@ def read_reject(rundir, corners, samples, values, row_name):
         if sorted(numbers) != list(range(1, samples + 1)):
             raise DatasheetError(f"{folder}: {len(numbers)} samples at {corner}, expected samples 1 to {samples}")
 
-    recorded = {where: value for where, value, _ in values.get(row_name, [])}
+    recorded = values.get(row_name, {})
     result = {}
     for corner in corners:
         trimmed, untrimmed = [], []
@@ -467,7 +380,7 @@ def plot_transimpedance(curves, limit, path, run, mark):
     for corner, data in curves.items():
         axes.semilogx(data[:, 0], data[:, 1] / 1e3, color=CORNER_COLORS.get(corner), label=corner)
     axes.axvspan(*BAND_HZ, color="tab:green", alpha=0.1, label="50 kHz to 1.65 MHz")
-    axes.axhline(limit / 1e3, color="gray", linestyle="--", linewidth=0.8, label=f"{number(limit / 1e3)} kohm limit")
+    axes.axhline(limit / 1e3, color="gray", linestyle="--", linewidth=0.8, label=f"{limit / 1e3:.4g} kohm limit")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("|Zt| (kohm)")
     axes.set_title(f"Differential transimpedance (zt bench, {mark})")
@@ -487,8 +400,8 @@ def plot_rejection(rejection, limit, stretch, path, run, mark):
             axes.plot(center + spread, np.sort(values), "o", markersize=3, color=color)
             ticks.append(center)
             labels.append(f"{corner} {label}")
-    axes.axhline(limit, color="gray", linestyle="--", linewidth=0.8, label=f"{number(limit)} dB limit")
-    axes.axhline(stretch, color="gray", linestyle=":", linewidth=0.8, label=f"{number(stretch)} dB stretch")
+    axes.axhline(limit, color="gray", linestyle="--", linewidth=0.8, label=f"{limit:.4g} dB limit")
+    axes.axhline(stretch, color="gray", linestyle=":", linewidth=0.8, label=f"{stretch:.4g} dB stretch")
     axes.set_xticks(ticks, labels, fontsize=8)
     axes.set_ylabel("rejection at 1 MHz (dB)")
     samples = len(next(iter(rejection.values()))[0])
@@ -614,8 +527,9 @@ def build(args):
     # inputs, all read before anything is written
     core = core_netlist(rundir)
     mark = "extracted core" if core == "extracted" else "schematic"
-    values = read_values(os.path.join(rundir, "spec", "values.csv"), corners)
-    table, unmeasured = results_table(rows, values, corners, rundir, core)
+    entries = read_table(os.path.join(rundir, "spec", "table.md"), rows)
+    table, unmeasured = results_table(rows, entries, rundir, core)
+    values = read_values(os.path.join(rundir, "spec", "values.csv"))
     zt_limit = limit_of(rows, "zt.zt_min_ohm", stretch=False)["min"]
     rejection_row = limit_of(rows, "reject.rejection_db", stretch=False)
     stretch_row = limit_of(rows, "reject.rejection_db", stretch=True)

@@ -136,9 +136,9 @@ linear. Records that run on the model, with their limits, are in doc/records.md.
 
 The table below is built by `make datasheet RUN="..."` from a finished `signoff run
 signoff/touchrx.toml`, with one line for every row of the specification and of the project.
-Worst is the value with the least margin to the limit over every corner, sample and
-testbench parameter, and Where says which. A row with no limit gives the range of its
-values, and a stretch row gates nothing.
+Limit, Worst, Where and Status are the sign-off's own, from its spec/table.md. Worst is the
+value with the least margin to the limit over every corner, sample and testbench parameter.
+A row with no limit gives the range of its values, and a stretch row gates nothing.
 
 The Netlist column says what was simulated. "extracted core" means the core extracted from
 its drawn layout with the other cells from their schematics, and "schematic" a testbench
@@ -151,55 +151,55 @@ From signoff run signoff/touchrx.toml in .ci/run, fresh clone of commit cb2296d,
 
 | Row | Figure | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| `function_tt` | Touch signal transimpedance in the full AM-MFE frame, typical | at least 4000 ohm | 5548 ohm | tt | extracted core | met |
-| `function` | Touch signal transimpedance in the full AM-MFE frame | at least 4000 ohm | 4908 ohm | ff | extracted core | met |
+| `function_tt` | Touch signal transimpedance in the full AM-MFE frame, typical | at least 4000 ohm | 5547.8 ohm | tt | extracted core | met |
+| `function` | Touch signal transimpedance in the full AM-MFE frame | at least 4000 ohm | 4907.9 ohm | ff | extracted core | met |
 | `rejection` | Untouched rejection at 1 MHz after trim | at least 40 dB | 45.79 dB | ss sample 38 | extracted core | met |
-| `rejection_stretch` | Untouched rejection at 1 MHz after trim, stretch | at least 50 dB (stretch) | 45.79 dB | ss sample 38 | extracted core | stretch missed |
-| `rejection_untrimmed` | Untouched rejection at 1 MHz before trim, reported | reported | 35.25 to 60.62 dB | tt sample 28 to tt sample 7 | extracted core | reported |
-| `transimpedance` | Differential transimpedance, least from 50 kHz to 1.65 MHz | at least 4000 ohm | 4788 ohm | ff | extracted core | met |
-| `flatness` | Transimpedance ripple from 50 kHz to 1.65 MHz | at most 1 dB | 0.5381 dB | ss | extracted core | met |
+| `rejection_stretch` | Untouched rejection at 1 MHz after trim, stretch | at least 50 dB (stretch) | 45.79 dB | ss sample 38 | extracted core | missed (stretch) |
+| `rejection_untrimmed` | Untouched rejection at 1 MHz before trim, reported | reported | 35.245 to 60.617 dB | all runs | extracted core | measured (stretch) |
+| `transimpedance` | Differential transimpedance, least from 50 kHz to 1.65 MHz | at least 4000 ohm | 4787.5 ohm | ff | extracted core | met |
+| `flatness` | Transimpedance ripple from 50 kHz to 1.65 MHz | at most 1 dB | 0.53812 dB | ss | extracted core | met |
 | `bandwidth` | Upper -3 dB frequency | at least 3 MHz | 5.187 MHz | ss | extracted core | met |
-| `x_impedance` | CCII X-node impedance at 1.6 MHz | at most 500 ohm | 157.1 ohm | ss | extracted core | met |
-| `sideband_linearity` | Largest sideband deviation from ten times its tenth-amplitude value | at most 0.5 dB | 0.1652 dB | ss | extracted core | met |
-| `offgrid_spur` | Largest sideband over the largest off-grid bin up to 5 MHz | at least 40 dB | 41.27 dB | ss | extracted core | met |
-| `noise` | Input-referred current noise at 1 MHz, panel connected | at most 40 pA/rtHz | 20.56 pA/rtHz | ff | extracted core | met |
-| `bias_accuracy` | Bias current error at 27 C and 1.8 V after trim | at most 4 % | 1.731 % | ff | extracted core | met |
-| `bias_drift` | Largest bias current change over supply and temperature with the trimmed code, reported | reported | 10.32 to 10.58 % | tt to ff | extracted core | reported |
-| `power` | Supply power, typical | at most 3 mW | 2.079 mW | tt | extracted core | met |
-| `x_stability` | X follower peaking, panel load none and full | at most 1 dB | -0.004797 dB | ss panel=1 | extracted core | met |
+| `x_impedance` | CCII X-node impedance at 1.6 MHz | at most 500 ohm | 157.08 ohm | ss | extracted core | met |
+| `sideband_linearity` | Largest sideband deviation from ten times its tenth-amplitude value | at most 0.5 dB | 0.16521 dB | ss | extracted core | met |
+| `offgrid_spur` | Largest sideband over the largest off-grid bin up to 5 MHz | at least 40 dB | 41.272 dB | ss | extracted core | met |
+| `noise` | Input-referred current noise at 1 MHz, panel connected | at most 40 pA/rtHz | 20.555 pA/rtHz | ff | extracted core | met |
+| `bias_accuracy` | Bias current error at 27 C and 1.8 V after trim | at most 4 % | 1.7306 % | ff | extracted core | met |
+| `bias_drift` | Largest bias current change over supply and temperature with the trimmed code, reported | reported | 10.319 to 10.583 % | all runs | extracted core | measured (stretch) |
+| `power` | Supply power, typical | at most 3 mW | 2.0795 mW | tt | extracted core | met |
+| `x_stability` | X follower peaking, panel load none and full | at most 1 dB | -0.0047965 dB | ss panel=1 | extracted core | met |
 | `tia_stability` | TIA differential loop phase margin | at least 45 deg | 82.89 deg | ff | extracted core | met |
 | `cmfb_stability` | TIA common-mode loop phase margin, panel load none and full | at least 45 deg | 57.26 deg | ff panel=0 | extracted core | met |
-| `startup` | Reference start-up time after the supply or enable settles | at most 20 us | 0.5853 us | ss ramp=1u | extracted core | met |
-| `model_agreement` | Model against transistors, channel gain at 1 MHz | at most 0.5 dB | 0.01087 dB | ff | model (against the extracted core) | met |
-| `fft_floor` | Spectrum script floor: largest sideband over largest off-grid bin of an RC network | at least 90 dB | 214.5 dB | tt | no cell (bench netlist) | met |
+| `startup` | Reference start-up time after the supply or enable settles | at most 20 us | 0.58526 us | ss ramp=1u | extracted core | met |
+| `model_agreement` | Model against transistors, channel gain at 1 MHz | at most 0.5 dB | 0.010868 dB | ff | model (against the extracted core) | met |
+| `fft_floor` | Spectrum script floor: largest sideband over largest off-grid bin of an RC network | at least 90 dB | 214.45 dB | tt | no cell (bench netlist) | met |
 | `headroom` | Least Vds - Vdsat over the signal path at 1, 1.7 and 3 times idle | at least 50 mV | 72.53 mV | ff | extracted core | met |
-| `conveyor_gain_min` | Least Z over X current gain of either conveyor to zp or zn at 1 MHz, reported | reported | 0.9514 to 0.9574 | ff to tt | extracted core | reported |
-| `conveyor_gain_max` | Largest Z over X current gain of either conveyor to zp or zn at 1 MHz, reported | reported | 0.9584 to 0.9613 | ff to ss | extracted core | reported |
-| `conveyor_idle_a` | Output pair idle current of conveyor A, reported | reported | 39.86 to 63.16 uA | ss to ff | extracted core | reported |
-| `conveyor_idle_b` | Output pair idle current of conveyor B, reported | reported | 39.86 to 63.16 uA | ss to ff | extracted core | reported |
-| `zx_a` | X impedance of conveyor A at 1.6 MHz, reported | reported | 58.76 to 157.1 ohm | ff to ss | extracted core | reported |
-| `zx_b` | X impedance of conveyor B at 1.6 MHz, reported | reported | 58.75 to 157.1 ohm | ff to ss | extracted core | reported |
-| `gain_mismatch` | Untrimmed A-to-B gain mismatch of each sample, reported | reported | -1.439 to 1.729 % | tt sample 13 to tt sample 28 | extracted core | reported |
-| `balance_step_max` | Largest balance step over the 32 codes, reported | reported | 0.2135 to 0.2921 % | ss to ff | extracted core | reported |
-| `balance_step_min` | Smallest balance step over the 32 codes, reported | reported | 0.1899 to 0.2525 % | ss to ff | extracted core | reported |
-| `bias_trim_step_max` | Largest bias_trim step, in % of the code-7 current, reported | reported | 3.836 to 3.917 % | ss to ff | schematic | reported |
-| `bias_trim_step_min` | Smallest bias_trim step, in % of the code-7 current, reported | reported | 3.798 to 3.88 % | ss to ff | schematic | reported |
-| `vref_ratio` | vref over vdd, reported | reported | 0.5801 to 0.5802 | ss to ff | schematic | reported |
-| `vcm_ratio` | vcm over vdd, reported | reported | 0.3002 to 0.3003 | ss to ff | schematic | reported |
-| `highpass_corner` | High-pass -3 dB frequency of the TIA with the buffer, reported | reported | 16.83 to 24.42 kHz | ss to ff | schematic | reported |
-| `supply_rejection` | Supply over differential output at 0.1, 1 and 1.6 MHz, pins held at fixed levels | at least 60 dB | 69.37 dB | ss | extracted core | met |
-| `supply_rejection_mismatch` | Supply rejection over 10 mismatch samples, reported | reported | 40.67 to 63.28 dB | tt sample 6 to tt sample 2 | extracted core | reported |
-| `supply_current` | Supply pickup referred to the input through the transimpedance, reported | reported | 52.5 to 58.17 nA/V | ff to ss | extracted core | reported |
+| `conveyor_gain_min` | Least Z over X current gain of either conveyor to zp or zn at 1 MHz, reported | reported | 0.95144 to 0.95736 | all runs | extracted core | measured (stretch) |
+| `conveyor_gain_max` | Largest Z over X current gain of either conveyor to zp or zn at 1 MHz, reported | reported | 0.95843 to 0.96129 | all runs | extracted core | measured (stretch) |
+| `conveyor_idle_a` | Output pair idle current of conveyor A, reported | reported | 39.86 to 63.16 uA | all runs | extracted core | measured (stretch) |
+| `conveyor_idle_b` | Output pair idle current of conveyor B, reported | reported | 39.86 to 63.16 uA | all runs | extracted core | measured (stretch) |
+| `zx_a` | X impedance of conveyor A at 1.6 MHz, reported | reported | 58.761 to 157.08 ohm | all runs | extracted core | measured (stretch) |
+| `zx_b` | X impedance of conveyor B at 1.6 MHz, reported | reported | 58.752 to 157.07 ohm | all runs | extracted core | measured (stretch) |
+| `gain_mismatch` | Untrimmed A-to-B gain mismatch of each sample, reported | reported | -1.4393 to 1.7286 % | all runs | extracted core | measured (stretch) |
+| `balance_step_max` | Largest balance step over the 32 codes, reported | reported | 0.21353 to 0.29212 % | all runs | extracted core | measured (stretch) |
+| `balance_step_min` | Smallest balance step over the 32 codes, reported | reported | 0.18986 to 0.25245 % | all runs | extracted core | measured (stretch) |
+| `bias_trim_step_max` | Largest bias_trim step, in % of the code-7 current, reported | reported | 3.8358 to 3.9174 % | all runs | schematic | measured (stretch) |
+| `bias_trim_step_min` | Smallest bias_trim step, in % of the code-7 current, reported | reported | 3.7984 to 3.88 % | all runs | schematic | measured (stretch) |
+| `vref_ratio` | vref over vdd, reported | reported | 0.58013 to 0.58016 | all runs | schematic | measured (stretch) |
+| `vcm_ratio` | vcm over vdd, reported | reported | 0.30022 to 0.30026 | all runs | schematic | measured (stretch) |
+| `highpass_corner` | High-pass -3 dB frequency of the TIA with the buffer, reported | reported | 16.831 to 24.42 kHz | all runs | schematic | measured (stretch) |
+| `supply_rejection` | Supply over differential output at 0.1, 1 and 1.6 MHz, pins held at fixed levels | at least 60 dB | 69.371 dB | ss | extracted core | met |
+| `supply_rejection_mismatch` | Supply rejection over 10 mismatch samples, reported | reported | 40.67 to 63.281 dB | all runs | extracted core | measured (stretch) |
+| `supply_current` | Supply pickup referred to the input through the transimpedance, reported | reported | 52.504 to 58.175 nA/V | all runs | extracted core | measured (stretch) |
 | `x_loop_stability` | X loop phase margin of either conveyor, panel load none and full | at least 45 deg | 66.89 deg | ff panel=1 | extracted core | met |
 | `mirror_loop_stability` | Flipped-follower loops of the Z-mirror inputs, least phase margin | at least 45 deg | 55.74 deg | ff | extracted core | met |
 | `servo_stability` | TIA high-pass servo loop phase margin | at least 45 deg | 116.1 deg | ff | extracted core | met |
 | `startup_common_mode` | TIA output common mode against vcm after a supply ramp and after en | at most 30 mV | 8.157 mV | ff ramp=1u | extracted core | met |
 | `startup_x` | Each X node against vref after a supply ramp and after en | at most 10 mV | 3.675 mV | ff ramp=1u | extracted core | met |
-| `offgrid_spur_mismatch` | Largest sideband over the largest off-grid bin, 5 mismatch samples at ss | at least 40 dB | 40.51 dB | ss sample 2 | extracted core | met |
+| `offgrid_spur_mismatch` | Largest sideband over the largest off-grid bin, 5 mismatch samples at ss | at least 40 dB | 40.505 dB | ss sample 2 | extracted core | met |
 | `sideband_linearity_mismatch` | Largest sideband deviation, 5 mismatch samples at ss | at most 0.5 dB | 0.1721 dB | ss sample 2 | extracted core | met |
 | `headroom_mismatch` | Least Vds - Vdsat over the signal path, 10 mismatch samples at ss | at least 50 mV | 80.2 mV | ss sample 3 | extracted core | met |
-| `model_transimpedance` | Model channel transimpedance at 1 MHz, output over electrode A current | at least 4000 ohm | 4881 ohm | ff | model (against the extracted core) | met |
-| `model_phase_agreement` | Model against transistors, channel phase at 1 MHz, reported | reported | 0.09044 to 0.2108 deg | ff to ss | model (against the extracted core) | reported |
+| `model_transimpedance` | Model channel transimpedance at 1 MHz, output over electrode A current | at least 4000 ohm | 4880.8 ohm | ff | model (against the extracted core) | met |
+| `model_phase_agreement` | Model against transistors, channel phase at 1 MHz, reported | reported | 0.090436 to 0.2108 deg | all runs | model (against the extracted core) | measured (stretch) |
 <!-- end generated by tools/datasheet.py: results -->
 
 ## Plots
