@@ -7,6 +7,8 @@ import subprocess
 
 import numpy as np
 
+from trim.ngspice import ERROR_MARKERS as SESSION_ERRORS, KIT_SETTINGS
+
 from . import fit
 
 MODEL_FOLDER = os.path.dirname(os.path.abspath(__file__))
@@ -26,9 +28,7 @@ NGSPICE_MINUTES = 10
 # sideband band, where it holds to 0.01 dB.
 COPY_BAND = 3e6
 
-# ngspice reports most failures only as text
-ERROR_MARKERS = ("error", "singular matrix", "timestep too small", "no convergence", "unknown subckt",
-                 "could not find", "unknown parameter")
+ERROR_MARKERS = SESSION_ERRORS + ("could not find", "unknown parameter")
 
 
 class BenchError(Exception):
@@ -36,13 +36,10 @@ class BenchError(Exception):
 
 
 def start_up(folder, root):
-    """The kit's ngspice settings, as the sign-off's own decks get them, and the project as a source path.
-
-    Without hsa compatibility a multi-finger device takes W per finger, not in total.
-    """
+    """The kit's ngspice settings, as the sign-off's own decks get them, and the project as a source path."""
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-                     f"set ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{os.path.abspath(root)}' )\n")
+        handle.write("".join(f"set {setting}\n" for setting in KIT_SETTINGS + ("numdgt=10",)))
+        handle.write(f"setcs sourcepath = ( $sourcepath '{os.path.abspath(root)}' )\n")
 
 
 def ngspice(folder, name, text):
@@ -89,9 +86,11 @@ def bits(name, code, count):
     return "\n".join(f"v{name}{k} {name}{k} 0 {{vdd * {(code >> k) & 1}}}" for k in range(count))
 
 
-# blocks on the reference, which biases them as in the channel
+# blocks on the reference, which biases them as in the channel, with the panel's electrode
+# and sampler
 REFERENCE = """.include {header}
 .include {netlist}
+.include {root}/benches/include/panel.spice
 vsupply vdd 0 {{vdd}}
 vrsupply rvdd 0 {{vdd}}
 ven en 0 {{vdd}}
@@ -102,17 +101,7 @@ xref rvdd 0 en bt0 bt1 bt2 bt3 mon ib_core ib_tia ib_buf vref vcm ref
 """
 
 REF_DECK = """model bench: reference
-.include {header}
-.include {netlist}
-vrsupply rvdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vmon mon 0 0.9
-vib_core ib_core 0 {{vdd - 0.5}}
-vib_tia ib_tia 0 {{vdd - 0.5}}
-vib_buf ib_buf 0 {{vdd - 0.5}}
-{bias_bits}
-xref rvdd 0 en bt0 bt1 bt2 bt3 mon ib_core ib_tia ib_buf vref vcm ref
-.control
+""" + REFERENCE + """.control
 {runs}
 .endc
 .end
@@ -153,10 +142,6 @@ xtia vdd 0 inp inn outp outn vcm ib_tia settle tia
 xbuf bvdd 0 outp outn bufp bufn ib_buf buf
 xsamplep bufp 0 sampler
 xsamplen bufn 0 sampler
-.subckt sampler out vss
-rsw out hold 250
-chold hold vss 2p
-.ends
 .control
 save all
 op
@@ -172,12 +157,7 @@ echo "out_dc = $&out_dc"
 echo "tia_dc = $&tia_dc"
 echo "tia_ua = $&tia_ua"
 echo "buf_ua = $&buf_ua"
-set wr_singlescale
-ac dec 40 100 100Meg
-let zt = v(outp) - v(outn)
-let zin = v(inp) - v(inn)
-let buffer = (v(bufp) - v(bufn)) / (v(outp) - v(outn))
-wrdata tia_ac.txt zt zin buffer
+{analysis}
 .endc
 .end
 """
@@ -190,10 +170,8 @@ vtxa txa 0 0 ac 0
 vtxb txb 0 0 ac 0
 vsa txa txas 0
 vsb txb txbs 0
-rela txas ela 2k
-cela ela xa 53p
-relb txbs elb 2k
-celb elb xb 53p
+xela txas xa electrode
+xelb txbs xb electrode
 * slow ramps of current into each X in turn: the transient follows the static transfer,
 * where a DC sweep falls back to gmin stepping at every point
 iforce_a 0 xa pwl(0 0 {lead} {low} {a_end} {high} {b_start} 0)
@@ -244,6 +222,13 @@ alter vtxb ac = 1
 .endc
 .end
 """
+
+TIA_AC = """set wr_singlescale
+ac dec 40 100 100Meg
+let zt = v(outp) - v(outn)
+let zin = v(inp) - v(inn)
+let buffer = (v(bufp) - v(bufn)) / (v(outp) - v(outn))
+wrdata tia_ac.txt zt zin buffer"""
 
 BALANCE_RUN = """{alters}
 ac lin 1 1Meg 1Meg
@@ -308,7 +293,7 @@ def holders(*pins):
     return "\n".join(f"vhold_{pin} {pin} 0 {{vdd - 0.5}}" for pin in pins)
 
 
-def reference_block(folder, header, netlist, vdd):
+def reference_block(folder, header, netlist, root, vdd):
     runs = []
     for code in BIAS_CODES:
         levels = {f"bt{k}": vdd * ((code >> k) & 1) for k in range(4)}
@@ -316,7 +301,8 @@ def reference_block(folder, header, netlist, vdd):
         if code == NOMINAL_BIAS:
             runs.append(REF_NOMINAL)
     output = ngspice(folder, "ref", REF_DECK.format(
-        header=header, netlist=netlist, bias_bits=bits("bt", NOMINAL_BIAS, 4), runs="\n".join(runs)))
+        header=header, netlist=netlist, root=root, bias_bits=bits("bt", NOMINAL_BIAS, 4),
+        holders=holders("ib_core", "ib_tia", "ib_buf"), runs="\n".join(runs)))
     currents = np.array([printed(output, f"mon_ua_{code}") for code in BIAS_CODES]) * 1e-6
     step, _ = np.polyfit(np.array(BIAS_CODES, dtype=float), currents, 1)
     if step <= 0:
@@ -330,7 +316,7 @@ def reference_block(folder, header, netlist, vdd):
     }
 
 
-def core_block(folder, header, netlist, vdd, vin, reach):
+def core_block(folder, header, netlist, root, vdd, vin, reach):
     runs = []
     for code in BALANCE_CODES:
         alters = "\n".join(f"alter vbl{k} dc = {vdd * ((code >> k) & 1)}" for k in range(5))
@@ -339,7 +325,7 @@ def core_block(folder, header, netlist, vdd, vin, reach):
     b_start = a_end + RAMP_LEAD
     b_end = b_start + RAMP_LEAD + RAMP_TIME
     output = ngspice(folder, "core", CORE_DECK.format(
-        header=header, netlist=netlist, bias_bits=bits("bt", NOMINAL_BIAS, 4),
+        header=header, netlist=netlist, root=root, bias_bits=bits("bt", NOMINAL_BIAS, 4),
         holders=holders("ib_tia", "ib_buf"), balance_bits=bits("bl", NOMINAL_BALANCE, 5), vin=vin,
         low=-reach, high=reach, lead=RAMP_LEAD, a_end=a_end, b_start=b_start, b_lead=b_start + RAMP_LEAD,
         b_end=b_end, step=RAMP_STEP, balance_runs="\n".join(runs)))
@@ -385,12 +371,12 @@ def core_block(folder, header, netlist, vdd, vin, reach):
     return parameters, admittance
 
 
-def tia_block(folder, header, netlist, vin, cz, gz):
+def tia_block(folder, header, netlist, root, vin, cz, gz):
     # a negative or zero conductance would make the load an amplifier, so it is left out
     rz = 1 / gz if gz > 0 else 1e15
     output = ngspice(folder, "tia", TIA_DECK.format(
-        header=header, netlist=netlist, bias_bits=bits("bt", NOMINAL_BIAS, 4), holders=holders("ib_core"),
-        cz=max(cz, 0.0), rz=rz, vin=vin))
+        header=header, netlist=netlist, root=root, bias_bits=bits("bt", NOMINAL_BIAS, 4),
+        holders=holders("ib_core"), cz=max(cz, 0.0), rz=rz, vin=vin, analysis=TIA_AC))
     data = fit.load_sweep(os.path.join(folder, "tia_ac.txt"), 7)
     frequency = data[:, 0]
     transimpedance = data[:, 1] + 1j * data[:, 2]
@@ -414,25 +400,29 @@ def tia_block(folder, header, netlist, vin, cz, gz):
     }
 
 
-def tia_level(folder, header, netlist):
+def tia_level(folder, header, netlist, root):
     """The TIA's input level, which the core's Z outputs sit at."""
     output = ngspice(folder, "tia_level", TIA_DECK.format(
-        header=header, netlist=netlist, bias_bits=bits("bt", NOMINAL_BIAS, 4), holders=holders("ib_core"),
-        cz=0, rz=1e15, vin=0)
-        .replace("ac dec 40 100 100Meg", "ac lin 1 1Meg 1Meg").replace("wrdata tia_ac.txt zt zin buffer", ""))
+        header=header, netlist=netlist, root=root, bias_bits=bits("bt", NOMINAL_BIAS, 4),
+        holders=holders("ib_core"), cz=0, rz=1e15, vin=0, analysis=""))
     return printed(output, "vin")
 
 
+def model_lines(folder):
+    """What puts the model of a run folder under a deck: its includes, and the pre_osdi commands for .control."""
+    folder = os.path.abspath(folder)
+    includes = f".include {os.path.join(folder, 'parameters.spice')}\n.include {os.path.join(MODEL_FOLDER, 'cells.spice')}"
+    preamble = "\n".join(f"pre_osdi {os.path.join(folder, module)}.osdi" for module in MODULES)
+    return includes, preamble
+
+
 def compile_model(folder):
-    libraries = []
     for module in MODULES:
         source = os.path.join(MODEL_FOLDER, f"{module}.va")
         target = os.path.join(folder, f"{module}.osdi")
         result = subprocess.run(["openvaf", source, "-o", target], capture_output=True, text=True)
         if result.returncode != 0 or not os.path.isfile(target):
             raise BenchError(f"openvaf {source}: {result.stdout}{result.stderr}".strip())
-        libraries.append(target)
-    return libraries
 
 
 def write_parameters(path, parameters):
@@ -463,19 +453,17 @@ def run(header, netlist, folder, root, vdd):
 
     # blocks
     reach = COMPRESSION_REACH * peak_current(folder, root)
-    parameters = reference_block(folder, header, netlist, vdd)
-    vin = tia_level(folder, header, netlist)
-    core, (cz, gz) = core_block(folder, header, netlist, vdd, vin, reach)
+    parameters = reference_block(folder, header, netlist, root, vdd)
+    vin = tia_level(folder, header, netlist, root)
+    core, (cz, gz) = core_block(folder, header, netlist, root, vdd, vin, reach)
     parameters.update(core)
-    parameters.update(tia_block(folder, header, netlist, vin, cz, gz))
+    parameters.update(tia_block(folder, header, netlist, root, vin, cz, gz))
     parameters["vdd"] = vdd
     write_parameters(os.path.join(folder, "parameters.spice"), parameters)
 
     # the two channels
-    libraries = compile_model(folder)
-    preamble = "\n".join(f"pre_osdi {library}" for library in libraries)
-    model_includes = f".include {os.path.join(folder, 'parameters.spice')}\n" \
-                     f".include {os.path.join(MODEL_FOLDER, 'cells.spice')}"
+    compile_model(folder)
+    model_includes, preamble = model_lines(folder)
     frequency, model_sweep, model_gain, model_zt = channel(folder, "model", model_includes, preamble, root)
     transistor_includes = f".include {header}\n.include {netlist}"
     check, transistor_sweep, transistor_gain, _ = channel(folder, "transistor", transistor_includes, "", root)

@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from .bench import MODEL_FOLDER, MODULES, BenchError, ngspice, start_up
+from .bench import MODEL_FOLDER, MODULES, BenchError, model_lines, ngspice, start_up
 from . import fit
 
 ROOT = os.path.dirname(MODEL_FOLDER)
@@ -49,8 +49,7 @@ THRESHOLDS_DB = (40.0, 50.0)
 SUPERPOSITION_TOLERANCE = 1e-6
 
 DECK = """touchrx record {name} on the channel model
-.include {folder}/parameters.spice
-.include {folder}/cells.spice
+{includes}
 .include {root}/benches/include/channel.spice
 .include {root}/benches/include/powered.spice
 {circuit}
@@ -95,7 +94,7 @@ class RecordError(Exception):
 # model run
 
 def prepare(model_folder, folder):
-    """Copies the fitted parameters and compiled modules of a model run, and the model cells, into the record's folder."""
+    """Copies the fitted parameters and compiled modules of a model run into the record's folder."""
     needed = ["parameters.spice"] + [f"{module}.osdi" for module in MODULES]
     for name in needed:
         path = os.path.join(model_folder, name)
@@ -104,14 +103,12 @@ def prepare(model_folder, folder):
     os.makedirs(folder, exist_ok=True)
     for name in needed:
         shutil.copyfile(os.path.join(model_folder, name), os.path.join(folder, name))
-    shutil.copyfile(os.path.join(MODEL_FOLDER, "cells.spice"), os.path.join(folder, "cells.spice"))
     start_up(folder, ROOT)
 
 
 def deck(name, folder, circuit, analysis):
-    folder = os.path.abspath(folder)
-    preamble = "\n".join(f"pre_osdi {os.path.join(folder, module)}.osdi" for module in MODULES)
-    return DECK.format(name=name, folder=folder, root=ROOT, circuit=circuit, preamble=preamble,
+    includes, preamble = model_lines(folder)
+    return DECK.format(name=name, includes=includes, root=ROOT, circuit=circuit, preamble=preamble,
                        analysis=analysis)
 
 

@@ -33,7 +33,11 @@ _SEND_INIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_int, ctype
 _BG_RUNNING = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
 
 # ngspice reports most failures only as text
-_ERROR_MARKERS = ("error", "singular matrix", "timestep too small", "no convergence", "unknown subckt")
+ERROR_MARKERS = ("error", "singular matrix", "timestep too small", "no convergence", "unknown subckt")
+
+# The kit's start-up settings, as the sign-off's decks get them. Without hsa compatibility a
+# multi-finger device takes W per finger, not in total.
+KIT_SETTINGS = ("num_threads=1", "ngbehavior=hsa", "ng_nomodcheck", "norefvalue")
 
 
 def node_voltages(text):
@@ -98,9 +102,7 @@ class Session:
         if status != 0:
             raise SimulationError(f"ngSpice_Init returned {status}")
 
-        # The kit's start-up settings, as the sign-off's decks get them. Without hsa
-        # compatibility a multi-finger device takes W per finger, not in total.
-        for setting in ("num_threads=1", "ngbehavior=hsa", "ng_nomodcheck", "norefvalue"):
+        for setting in KIT_SETTINGS:
             self.command(f"set {setting}")
 
     def _on_text(self, text, ident, user):
@@ -124,7 +126,7 @@ class Session:
         output = self.lines[start:]
         for line in output:
             lowered = line.lower()
-            if any(marker in lowered for marker in _ERROR_MARKERS) and "warning" not in lowered:
+            if any(marker in lowered for marker in ERROR_MARKERS) and "warning" not in lowered:
                 raise SimulationError(f"'{text}': {line.strip()}")
         if self.exited:
             raise SimulationError(f"'{text}': ngspice exited")

@@ -7,9 +7,9 @@ with the core taken from its extraction. Every figure below is therefore a figur
 model of the extracted core at tt, not of the transistors.
 
 `make records` runs `signoff sim signoff/touchrx.toml model --corner tt` and then
-`python3 -m model.records lin frame trim`. Each record copies the fitted parameters, the
-compiled modules and model/cells.spice into its own folder under build/records/, runs its
-decks there with ngspice on one thread, and writes what it prints to build/records/NAME.txt
+`python3 -m model.records lin frame trim`. Each record copies the fitted parameters and the
+compiled modules into its own folder under build/records/, runs its decks there over
+model/cells.spice with ngspice on one thread, and writes what it prints to build/records/NAME.txt
 and a plot to build/records/NAME.png. `make records_lin`, `make records_frame` and
 `make records_trim` run the model bench and then one record. A record that fails writes
 its reason into its NAME.txt, the others still run, and the command exits non-zero.
