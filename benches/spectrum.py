@@ -64,11 +64,11 @@ def resample(time, value):
     return np.interp(grid, time, value)
 
 
-def amplitudes(samples):
+def amplitudes(samples, count=SAMPLES):
     """Peak amplitude of each bin; bin 0 is the mean."""
-    if len(samples) != SAMPLES:
-        raise SpectrumError(f"{len(samples)} samples, expected {SAMPLES}")
-    spectrum = np.abs(np.fft.rfft(samples)) * 2.0 / SAMPLES
+    if len(samples) != count:
+        raise SpectrumError(f"{len(samples)} samples, expected {count}")
+    spectrum = np.abs(np.fft.rfft(samples)) * 2.0 / count
     spectrum[0] /= 2.0
     return spectrum
 

@@ -228,19 +228,10 @@ def periodic_window(time, value, start, periods, step=spectrum.SAMPLE_STEP):
     return np.interp(grid, time, value)
 
 
-def peak_amplitudes(samples):
-    """Peak amplitude of each FFT bin; bin 0 is the mean."""
-    samples = np.asarray(samples, dtype=float)
-    if samples.ndim != 1 or len(samples) < 2:
-        raise RecordError("too few samples for a spectrum")
-    amplitudes = np.abs(np.fft.rfft(samples)) * 2.0 / len(samples)
-    amplitudes[0] /= 2.0
-    return amplitudes
-
-
 def long_spectrum(path, periods, start=spectrum.WINDOW_START):
     time, value = spectrum.load_waveform(path)
-    return peak_amplitudes(periodic_window(time, value, start, periods))
+    window = periodic_window(time, value, start, periods)
+    return spectrum.amplitudes(window, len(window))
 
 
 def frame_bins(periods):

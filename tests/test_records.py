@@ -101,11 +101,11 @@ def test_long_spectrum_amplitudes_and_resolution(tmp_path):
     assert amplitudes[36] < 1e-9 and amplitudes[38] < 1e-9
 
 
-def test_peak_amplitudes_of_a_cosine_and_the_mean():
+def test_amplitudes_of_any_length_of_a_cosine_and_the_mean():
     count = 1000
     time = np.arange(count)
     samples = 0.25 + 0.5 * np.cos(2 * math.pi * 7 * time / count)
-    amplitudes = records.peak_amplitudes(samples)
+    amplitudes = spectrum.amplitudes(samples, count)
     assert amplitudes[0] == pytest.approx(0.25)
     assert amplitudes[7] == pytest.approx(0.5)
 
