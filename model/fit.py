@@ -32,11 +32,6 @@ def load_sweep(path, columns):
     return np.array(rows)
 
 
-def complex_columns(data, first):
-    """wrdata writes each complex vector as its frequency, real and imaginary columns."""
-    return data[:, first + 1] + 1j * data[:, first + 2]
-
-
 def _band(frequency, response, low, high):
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
