@@ -24,11 +24,11 @@ in 17 sideband bins at odd multiples of 50 kHz.
 The core (both conveyors, their Z mirrors and the balance array) is drawn in Magic and every
 channel bench simulates its extracted netlist, with the other blocks from their schematics.
 The extracted figures are from `signoff run signoff/touchrx.toml` in the CI run of `.ci/run`
-on a fresh clone of commit cb2296d (an earlier CI run on commit d2d11e1 gave the same
+on a fresh clone of commit 657c9b2 (CI runs on commits d2d11e1 and cb2296d gave the same
 figures). The schematic figures are from one run of `signoff sim signoff/touchrx.toml` over
 every bench with `--schematic`, on the tree of commit d2d11e1, whose circuits are those of
-cb2296d, where the core has no wiring or well capacitance at all. doc/datasheet.md gives
-every row of the cb2296d run, the model's among them. The tt column is at 1.8 V and
+657c9b2, where the core has no wiring or well capacitance at all. doc/datasheet.md gives
+every row of the 657c9b2 run, the model's among them. The tt column is at 1.8 V and
 27 C; the worst corner is over tt, ss (1.71 V, -20 C, slow devices, high res and cap) and ff
 (1.89 V, 85 C, fast devices, low res and cap). Rejection is over 40 fixed-seed mismatch
 samples at each corner.
@@ -108,7 +108,7 @@ doc/core_layout.png the drawn core.
 The Verilog-A model of the channel (model/) is fitted at each corner by the `model` bench
 from block runs on the extracted core, and its channel gain from TX A to the output at 1 MHz
 is held within 0.5 dB of the transistors' (row model_agreement). In the CI run of
-`.ci/run` on a fresh clone of commit cb2296d it missed by 0.0052 dB at tt, 0.0043 dB at ss
+`.ci/run` on a fresh clone of commit 657c9b2 it missed by 0.0052 dB at tt, 0.0043 dB at ss
 and 0.0109 dB at ff. Its transimpedance at 1 MHz, held to at least 4 kohm by the project's row
 model_transimpedance, was 5,492 ohm at tt, 6,029 ohm at ss and 4,881 ohm at ff.
 doc/records.md holds the records that run on the model
@@ -162,11 +162,11 @@ The project needs these tools on the PATH: `signoff` (the sign-off command), ngs
 libngspice, OpenVAF, xschem, Magic, Netgen and KLayout, with the SKY130 kit under `$PDK_ROOT`.
 Python 3 needs numpy, matplotlib and pytest, and `$PYTHON_EXE` (default /opt/eda/bin/python3)
 needs KLayout's module for the layout plot. `.ci/run` installs the packages and runs the
-whole check. On 8 cores it took 1,350 s (22.5 minutes) for `make clean` and `make test`, in
-a fresh clone of commit cb2296d with an empty HOME, against an aim of 30 minutes. The
+whole check. On 8 cores it took 1,318 s (22 minutes) for `make clean` and `make test`, in
+a fresh clone of commit 657c9b2 with an empty HOME, against an aim of 30 minutes. The
 netlists, the drawn core and its merged extraction took half a minute, and the configurations
 about 1.5 minutes (core), 1.5 minutes (crossings) and 19 minutes (touchrx, of which the spec
-check took 1,028 s and the two planted circuit faults 100 s). The 120 reject runs and the 8
+check took 1,063 s and the two planted circuit faults 68 s). The 120 reject runs and the 8
 lin runs are most of the touchrx time. Two things keep the channel
 runs short with the drawn core: the channel benches simulate Magic's extraction with each run
 of parallel fingers merged into one instance (179 devices against 904), and the trim session

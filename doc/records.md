@@ -16,7 +16,9 @@ its reason into its NAME.txt, the others still run, and the command exits non-ze
 
 The figures below are from one run of `make records` on one core, in the fresh clone of
 commit cb2296d in which `.ci/run` had just passed, so the trim record read that CI run's
-values.csv. The whole run took 89 s, most of it the model bench. That model bench printed a
+values.csv. The whole run took 89 s, most of it the model bench. The same target in the
+fresh clone of commit 657c9b2, after its CI run, printed the same three results files and
+drew the same plots, byte for byte. That model bench printed a
 model-to-transistor error at 1 MHz of 0.0052127 dB in gain and 0.15004 degrees in phase, and
 a model transimpedance of 5,492.3 ohm. None of the three records failed. The plots in this
 page are build/records/lin.png, frame.png and trim.png of that run, copied to
