@@ -2,6 +2,7 @@
 
 .subckt touchrx vdd vss rxa rxb outp outn ibias_mon en settle
 + bias_trim3 bias_trim2 bias_trim1 bias_trim0 bal_trim4 bal_trim3 bal_trim2 bal_trim1 bal_trim0
++ sense_a sense_b gain1 gain0
 
 * reference: bias currents, vref for both Y, vcm for the TIA
 xref vdd vss en bias_trim0 bias_trim1 bias_trim2 bias_trim3 ibias_mon ib_core ib_tia ib_buf vref vcm ref

@@ -66,6 +66,8 @@ class Channel:
         self.level = TRIM_VDD
         self.bias_code = 7
         self.bal_code = 16
+        self.sense_code = 3
+        self.gain_code = 0
 
     def _operating_point(self, name):
         path = os.path.join(self.folder, name)
@@ -83,6 +85,9 @@ class Channel:
         for bit in range(5):
             high = (self.bal_code >> bit) & 1
             self.session.command(f"alter vbl{bit} dc = {self.level * high}")
+        for name, code, bit in (("vsa", self.sense_code, 0), ("vsb", self.sense_code, 1),
+                                ("vg0", self.gain_code, 0), ("vg1", self.gain_code, 1)):
+            self.session.command(f"alter {name} dc = {self.level * ((code >> bit) & 1)}")
 
     def conditions(self, vdd, temp):
         self.level = vdd
