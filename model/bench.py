@@ -18,6 +18,10 @@ BALANCE_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
 BIAS_CODES = (0, 7, 15)
 NOMINAL_BIAS = 7
 NOMINAL_BALANCE = 16
+GAIN_CODES = (0, 1, 2, 3)
+NOMINAL_GAIN = 0
+# settings besides the default (A - B at gain code 0) on which the model is held to the transistors
+MODE_CHECKS = {"gain3": {"gain_code": 3}, "sense1": {"sense_code": 1}}
 COMPRESSION_REACH = 3.0
 RAMP_LEAD = 20e-6
 RAMP_TIME = 100e-6
@@ -127,6 +131,8 @@ echo "idle_ua = $&idle_ua"
 TIA_DECK = """model bench: tia with the buffer
 """ + REFERENCE + """vbsupply bvdd 0 {{vdd}}
 vsettle settle 0 0
+vg0 g0 0 0
+vg1 g1 0 0
 iin inn inp dc 0 ac 1
 * the core's Z outputs as their admittance, and the wire loads of the top level
 czp inp 0 {cz}
@@ -138,7 +144,7 @@ cw_zp inp 0 15f
 cw_zn inn 0 15f
 cw_tiap outp 0 10f
 cw_tian outn 0 10f
-xtia vdd 0 inp inn outp outn vcm ib_tia settle tia
+xtia vdd 0 inp inn outp outn vcm ib_tia settle g0 g1 tia
 xbuf bvdd 0 outp outn bufp bufn ib_buf buf
 xsamplep bufp 0 sampler
 xsamplen bufn 0 sampler
@@ -223,12 +229,14 @@ alter vtxb ac = 1
 .end
 """
 
-TIA_AC = """set wr_singlescale
+TIA_AC = """alter vg0 dc = {g0}
+alter vg1 dc = {g1}
+set wr_singlescale
 ac dec 40 100 100Meg
 let zt = v(outp) - v(outn)
 let zin = v(inp) - v(inn)
 let buffer = (v(bufp) - v(bufn)) / (v(outp) - v(outn))
-wrdata tia_ac.txt zt zin buffer"""
+wrdata tia_ac_{code}.txt zt zin buffer"""
 
 BALANCE_RUN = """{alters}
 ac lin 1 1Meg 1Meg
@@ -251,6 +259,7 @@ xela txa_sense rxa electrode
 xelb txb rxb electrode
 .control
 {preamble}
+{settings}
 save outp outn vsense#branch
 set wr_singlescale
 ac dec 40 1k 100Meg
@@ -371,27 +380,33 @@ def core_block(folder, header, netlist, root, vdd, vin, reach):
     return parameters, admittance
 
 
-def tia_block(folder, header, netlist, root, vin, cz, gz):
+def tia_block(folder, header, netlist, root, vdd, vin, cz, gz):
     # a negative or zero conductance would make the load an amplifier, so it is left out
     rz = 1 / gz if gz > 0 else 1e15
+    analysis = "\n".join(TIA_AC.format(code=code, g0=vdd * (code & 1), g1=vdd * ((code >> 1) & 1))
+                          for code in GAIN_CODES)
     output = ngspice(folder, "tia", TIA_DECK.format(
         header=header, netlist=netlist, root=root, bias_bits=bits("bt", NOMINAL_BIAS, 4),
-        holders=holders("ib_core"), cz=max(cz, 0.0), rz=rz, vin=vin, analysis=TIA_AC))
-    data = fit.load_sweep(os.path.join(folder, "tia_ac.txt"), 7)
+        holders=holders("ib_core"), cz=max(cz, 0.0), rz=rz, vin=vin, analysis=analysis))
+    data = fit.load_sweep(os.path.join(folder, f"tia_ac_{NOMINAL_GAIN}.txt"), 7)
     frequency = data[:, 0]
     transimpedance = data[:, 1] + 1j * data[:, 2]
     input_impedance = data[:, 3] + 1j * data[:, 4]
     follower = data[:, 5] + 1j * data[:, 6]
 
-    rt, f0, q, fp = fit.highpass(frequency, transimpedance)
     gain, pole = fit.single_pole(frequency, follower, high=5e6)
     at_test = np.argmin(np.abs(frequency - TEST_FREQUENCY))
     vin_tia = printed(output, "vin")
     tia_dc = printed(output, "tia_dc")
+    parameters = {}
+    for code in GAIN_CODES:
+        data = fit.load_sweep(os.path.join(folder, f"tia_ac_{code}.txt"), 7)
+        rt, f0, q, fp = fit.highpass(data[:, 0], data[:, 1] + 1j * data[:, 2])
+        parameters.update({f"tia_rt_{code}": rt, f"tia_f0_{code}": f0, f"tia_q_{code}": q, f"tia_fp_{code}": fp})
     return {
+        **parameters,
         "tia_rin": abs(input_impedance[at_test]) / 2,
         "tia_vin": vin_tia,
-        "tia_rt": rt, "tia_f0": f0, "tia_q": q, "tia_fp": fp,
         "tia_offset": printed(output, "offset"),
         "tia_idle": printed(output, "tia_ua") * 1e-6,
         "buf_gain": gain, "buf_pole_hz": pole,
@@ -435,9 +450,10 @@ def write_parameters(path, parameters):
             handle.write(f".param {name} = {value:.10g}\n")
 
 
-def channel(folder, what, includes, preamble, root):
+def channel(folder, what, includes, preamble, root, settings=None):
+    alters = "".join(f"alterparam {name} = {value}\n" for name, value in (settings or {}).items())
     output = ngspice(folder, f"{what}_channel", CHANNEL_DECK.format(
-        what=what, includes=includes, preamble=preamble, root=root))
+        what=what, includes=includes, preamble=preamble, root=root, settings=alters + "reset" if alters else ""))
     data = fit.load_sweep(os.path.join(folder, f"{what}_channel.txt"), 3)
     at_test = complex(printed(output, "gain_re"), printed(output, "gain_im"))
     return data[:, 0], data[:, 1] + 1j * data[:, 2], at_test, printed(output, "zt")
@@ -457,7 +473,7 @@ def run(header, netlist, folder, root, vdd):
     vin = tia_level(folder, header, netlist, root)
     core, (cz, gz) = core_block(folder, header, netlist, root, vdd, vin, reach)
     parameters.update(core)
-    parameters.update(tia_block(folder, header, netlist, root, vin, cz, gz))
+    parameters.update(tia_block(folder, header, netlist, root, vdd, vin, cz, gz))
     parameters["vdd"] = vdd
     write_parameters(os.path.join(folder, "parameters.spice"), parameters)
 
@@ -478,7 +494,19 @@ def run(header, netlist, folder, root, vdd):
 
     if transistor_gain == 0 or model_gain == 0:
         raise BenchError("a channel gain at 1 MHz is zero")
+
+    # the modes, at 1 MHz only
+    modes = {}
+    for name, settings in MODE_CHECKS.items():
+        _, _, model_mode, _ = channel(folder, f"model_{name}", model_includes, preamble, root, settings)
+        _, _, transistor_mode, _ = channel(folder, f"transistor_{name}", transistor_includes, "", root, settings)
+        if transistor_mode == 0 or model_mode == 0:
+            raise BenchError(f"a channel gain at 1 MHz is zero with {settings}")
+        modes[f"{name}_error_db"] = abs(20 * math.log10(abs(model_mode) / abs(transistor_mode)))
+
     return {
+        **modes,
+        "mode_error_db": max(modes.values()),
         "error_db": abs(20 * math.log10(abs(model_gain) / abs(transistor_gain))),
         "phase_error_deg": abs(math.degrees(math.remainder(
             math.atan2(model_gain.imag, model_gain.real) - math.atan2(transistor_gain.imag, transistor_gain.real),

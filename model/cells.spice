@@ -8,9 +8,9 @@ nref en bt3 bt2 bt1 bt0 ibias_mon ib_core ib_tia ib_buf vref vcm vdd vss ref_mod
 .ends
 
 * two conveyors; B's Z+ drives zn and its Z- zp, and only B has the balance array
-.subckt core vdd vss xa xb y ib bal0 bal1 bal2 bal3 bal4 zp zn
-na xa y zp zn vss vss vss vss vss vdd vss conveyor_a
-nb xb y zn zp bal4 bal3 bal2 bal1 bal0 vdd vss conveyor_b
+.subckt core vdd vss xa xb y ib bal0 bal1 bal2 bal3 bal4 sa sb zp zn
+na xa y zp zn vss vss vss vss vss sa vdd vss conveyor_a
+nb xb y zn zp bal4 bal3 bal2 bal1 bal0 sb vdd vss conveyor_b
 * the bias input as a diode-connected load
 rib vdd ib 50k
 .model conveyor_a touchrx_conveyor rx={a_rx} lx={a_lx} tx={a_tx} gain_plus={a_gain_plus} gain_minus={a_gain_minus}
@@ -23,11 +23,14 @@ rib vdd ib 50k
 + balance_linear={b_balance_linear} balance_square={b_balance_square}
 .ends
 
-.subckt tia vdd vss inp inn outp outn vcm ib settle
-ntia inp inn outp outn vcm settle vdd vss tia_model
+.subckt tia vdd vss inp inn outp outn vcm ib settle g0 g1
+ntia inp inn outp outn vcm settle g0 g1 vdd vss tia_model
 rib vdd ib 50k
-.model tia_model touchrx_tia rin={tia_rin} vin={tia_vin} rt={tia_rt} f0={tia_f0} q={tia_q} fp={tia_fp}
-+ offset={tia_offset} idle={tia_idle}
+.model tia_model touchrx_tia rin={tia_rin} vin={tia_vin} offset={tia_offset} idle={tia_idle}
++ rt0={tia_rt_0} f00={tia_f0_0} q0={tia_q_0} fp0={tia_fp_0}
++ rt1={tia_rt_1} f01={tia_f0_1} q1={tia_q_1} fp1={tia_fp_1}
++ rt2={tia_rt_2} f02={tia_f0_2} q2={tia_q_2} fp2={tia_fp_2}
++ rt3={tia_rt_3} f03={tia_f0_3} q3={tia_q_3} fp3={tia_fp_3}
 .ends
 
 .subckt buf vdd vss inp inn outp outn ib
