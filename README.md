@@ -136,6 +136,8 @@ signoff/touchrx.toml`.
 | settle | digital in | 1 clears the high-pass servo state |
 | bias_trim[3:0] | digital in | Reference current trim, about 3.9% a step, code 7 nominal |
 | bal_trim[4:0] | digital in | CCII B Z-mirror gain trim, about 0.25% a step, code 16 nominal |
+| sense_a, sense_b | digital in | 1 steers that conveyor's Z copies into the TIA, 0 steers them to the rails; both 1 (A − B) is nominal |
+| gain[1:0] | digital in | Transimpedance of 1, 2, 4 and 8 times 5.5 kohm for codes 0 to 3, code 0 nominal |
 
 ## Blocks
 

@@ -44,11 +44,40 @@ a second-order high-pass DC servo. The buffer is a pair of pfet_01v8_lvt source 
 | settle | digital in | 1 shorts the high-pass servo capacitors and clears the servo state |
 | bias_trim[3:0] | digital in | Reference current trim, code 7 nominal, bias_trim[3] the most significant bit |
 | bal_trim[4:0] | digital in | Z-mirror gain trim of conveyor B, code 16 nominal, bal_trim[4] the most significant bit |
+| sense_a, sense_b | digital in | 1 connects that conveyor's Z outputs to the TIA, 0 steers them to the rails; both 1 is the differential mode A − B |
+| gain[1:0] | digital in | Transimpedance of 1, 2, 4 and 8 times the nominal 5.5 kohm for codes 0 to 3, gain[1] the most significant bit |
 
 The digital inputs are CMOS levels from vss to vdd. A higher bias_trim code raises the
 reference current and a higher bal_trim code raises the gain of conveyor B. The step sizes
 of both trims are reported in the results table (rows `bias_trim_step_min`,
 `bias_trim_step_max`, `balance_step_min` and `balance_step_max`).
+
+## Modes
+
+sense_a and sense_b pick what the channel measures. With both at 1 the TIA takes the
+difference of the two electrode currents (A − B), which is the normal mode. With one of
+them at 0 that conveyor's Z copies are steered to the rails and the channel measures the
+other electrode alone, which gives the absolute profile that pair differences lose (a
+finger centred on a pair gives equal currents and no differential output). Both conveyors'
+X followers stay on in every mode, so the panel stays terminated. Both pins at 0 leave the
+TIA with no input.
+
+gain[1:0] sets the transimpedance, and with it the output range. It does not widen the
+input current range: the conveyors and the TIA carry the same current at every code, so no
+code takes a larger TX amplitude than the nominal one. The output holds its linearity up to
+about 0.2 V peak on each side at the slowest corner, 0.4 V peak differential, which sets
+the largest peak input current of each code.
+
+| gain | Transimpedance | Largest peak input current | A − B (sense_a = sense_b = 1) | One electrode (one sense pin at 0) |
+|---|---|---|---|---|
+| 0 | 5.5 kohm | 73 uA | fits | fits at the nominal TX amplitude (63 uA peak) |
+| 1 | 11 kohm | 36 uA | fits | fits at half the nominal TX amplitude |
+| 2 | 22 kohm | 18 uA | fits while the pair's difference stays under 29% of one electrode's current | does not fit |
+| 3 | 44 kohm | 9 uA | fits while the pair's difference stays under 14% of one electrode's current | does not fit |
+
+The peak currents are computed from the TX source of the testbenches (16 tones, 50 mV peak
+envelope) through 2 kohm and 53 pF. The mode rows of the results table are measured at
+each setting that they name.
 
 ## Operating conditions
 
