@@ -30,9 +30,10 @@ CORE_DEVICES = (
     "MNDI", "MNZI", "MPDI", "MPKD", "MPZI", "MPKI",
     "MPSH", "MPSD", "MNSD",
 )
-# every transistor of the TIA and buffer except the TIA's settle switches (XMW...)
+# every transistor of the TIA and buffer except the TIA's settle and gain switches and
+# their logic (XMW..., XMG...), which work in triode or at the rails
 OTHER_CELLS = {"tia": "xtia", "buf": "xbuf"}
-NOT_SIGNAL = re.compile(r"^XMW", re.IGNORECASE)
+NOT_SIGNAL = re.compile(r"^XM[WG]", re.IGNORECASE)
 
 FORCING = """iforce_a rxa 0 dc 0
 iforce_b rxb 0 dc 0"""
@@ -105,6 +106,18 @@ def margin(session, path, model, index):
     return session.vector(f"hr_vds_{index}")[0] - session.vector(f"hr_vdsat_{index}")[0]
 
 
+def gain_code(environment):
+    """The TIA gain code that the run asks for, 0 unless set."""
+    text = environment.get("SIGNOFF_GAIN_CODE", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise HeadroomError(f"gain code {text!r} is not a number")
+    if value not in (0, 1, 2, 3):
+        raise HeadroomError(f"gain code {text!r} is not one of 0 to 3")
+    return int(value)
+
+
 def main():
     try:
         folder = os.environ["SIGNOFF_DIR"]
@@ -120,8 +133,10 @@ def main():
         schematic_text = read_netlist(SCHEMATIC_CORE)
         probes = signal_path(netlist_text, schematic_text)
         output_nmos = {side: core_matches(netlist_text, schematic_text, "MNO", side) for side in "ab"}
+        code = gain_code(os.environ)
         channel = Channel(header, netlist, folder, os.getcwd(), extra=FORCING)
         bias_code, _ = trim_bias(channel)
+        channel.gain_code = code
         channel.conditions(vdd, temp)
         session = channel.session
 

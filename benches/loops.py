@@ -57,6 +57,7 @@ DECK = """touchrx loops: Tian probes at panel = {panel}
 .include {cells}
 .include {root}/benches/include/channel.spice
 .include {root}/benches/include/powered.spice
+.param gain_code={gain_code}
 .options reltol=1e-4
 
 vtxa txa 0 0
@@ -196,6 +197,18 @@ def phase_margin(frequency, loop_gain):
     return 180 - lag, unity
 
 
+def gain_code(environment):
+    """The TIA gain code that the run asks for, 0 unless set."""
+    text = environment.get("SIGNOFF_GAIN_CODE", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise LoopError(f"gain code {text!r} is not a number")
+    if value not in (0, 1, 2, 3):
+        raise LoopError(f"gain code {text!r} is not one of 0 to 3")
+    return int(value)
+
+
 def run_deck(folder, deck_text, name="loops"):
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
@@ -281,12 +294,13 @@ def main(argv=None):
     panel = int(float(os.environ.get("SIGNOFF_PANEL", "1")))
     loops = PANEL_LOOPS if panel_set else BASE_LOOPS
     try:
+        code = gain_code(os.environ)
         probed, _ = insert_probes(read_netlist(cells))
         probed_path = os.path.join(folder, "cells_probed.spice")
         with open(probed_path, "w") as handle:
             handle.write(probed)
         common = dict(panel=panel, header=header, cells=probed_path, root=os.getcwd(),
-                      networks=NETWORKS if panel else "")
+                      networks=NETWORKS if panel else "", gain_code=code)
         op_path = os.path.join(folder, "op.txt")
         run_deck(folder, DECK.format(**common, nodesets="", saves="", runs=f"op\nprint all > {op_path}"), "op")
         if not os.path.isfile(op_path):

@@ -8,12 +8,20 @@ iib ib 0 10u
 vsettle settle_drive 0 0
 rsettle settle_drive settle 1k
 
+* gain pins through 1 kohm, bit 0 on g0
+.param gain_code=0
+.func codebit(code, k) {floor(code / 2**k) - 2 * floor(code / 2**(k + 1))}
+vg0 g0_drive 0 {vdd * codebit(gain_code, 0)}
+rg0 g0_drive g0 1k
+vg1 g1_drive 0 {vdd * codebit(gain_code, 1)}
+rg1 g1_drive g1 1k
+
 * 1 A AC into inp and out of inn, with the Z mirror outputs as 1 pF each
 iin inn inp dc 0 ac 1
 cinp inp 0 1p
 cinn inn 0 1p
 
-xdut vdd 0 inp inn outp outn vcm ib settle tia
+xdut vdd 0 inp inn outp outn vcm ib settle g0 g1 tia
 
 * buffer and sampling loads
 iibuf ibuf 0 10u

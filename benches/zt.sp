@@ -8,7 +8,10 @@ vtxb txb 0 0
 xela txa_sense rxa electrode
 xelb txb rxb electrode
 
+.csparam zt_gain_code = {gain_code}
+
 .control
+set code = $&zt_gain_code
 save outp outn vsense#branch
 ac dec 100 10k 100Meg
 let zt = mag((v(outp) - v(outn)) / i(vsense))
@@ -23,5 +26,18 @@ let f3db_mhz = f3db / 1e6
 echo "zt_min_ohm = $&zt_min_ohm"
 echo "ripple_db = $&ripple"
 echo "f3db_mhz = $&f3db_mhz"
+
+* above code 0, code 0 on the same sample for the ratio
+if $code > 0
+  set zt_coded = $&zt_min_ohm
+  alterparam gain_code = 0
+  reset
+  ac dec 100 10k 100Meg
+  let zt0 = mag((v(outp) - v(outn)) / i(vsense))
+  meas ac zt0_min_ohm min zt0 from=50k to=1.65Meg
+  let ratio_error = abs($zt_coded / (2 ^ $code * zt0_min_ohm) - 1) * 100
+  echo "zt0_min_ohm = $&zt0_min_ohm"
+  echo "ratio_error_pct = $&ratio_error"
+end
 .endc
 .end

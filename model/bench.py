@@ -138,7 +138,7 @@ cw_zp inp 0 15f
 cw_zn inn 0 15f
 cw_tiap outp 0 10f
 cw_tian outn 0 10f
-xtia vdd 0 inp inn outp outn vcm ib_tia settle tia
+xtia vdd 0 inp inn outp outn vcm ib_tia settle 0 0 tia
 xbuf bvdd 0 outp outn bufp bufn ib_buf buf
 xsamplep bufp 0 sampler
 xsamplen bufn 0 sampler

@@ -23,7 +23,8 @@ rib vdd ib 50k
 + balance_linear={b_balance_linear} balance_square={b_balance_square}
 .ends
 
-.subckt tia vdd vss inp inn outp outn vcm ib settle
+.subckt tia vdd vss inp inn outp outn vcm ib settle g0 g1
+* fitted at gain code 0 only; g0 and g1 are not modelled
 ntia inp inn outp outn vcm settle vdd vss tia_model
 rib vdd ib 50k
 .model tia_model touchrx_tia rin={tia_rin} vin={tia_vin} rt={tia_rt} f0={tia_f0} q={tia_q} fp={tia_fp}

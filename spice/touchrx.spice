@@ -11,7 +11,7 @@ xref vdd vss en bias_trim0 bias_trim1 bias_trim2 bias_trim3 ibias_mon ib_core ib
 xcore vdd vss rxa rxb vref ib_core bal_trim0 bal_trim1 bal_trim2 bal_trim3 bal_trim4 zp zn core
 
 * high-pass transimpedance stage
-xtia vdd vss zp zn tiap tian vcm ib_tia settle tia
+xtia vdd vss zp zn tiap tian vcm ib_tia settle gain0 gain1 tia
 
 * output followers
 xbuf vdd vss tiap tian outp outn ib_buf buf

@@ -39,3 +39,19 @@ def test_a_device_missing_on_either_side_fails():
         headroom.core_matches(extracted(), SCHEMATIC, "MNO", "a")
     with pytest.raises(HeadroomError, match="no .subckt core"):
         headroom.core_matches(extracted().replace(".subckt core", ".subckt other"), SCHEMATIC, "MPF", "a")
+
+
+def test_gain_code_from_the_environment():
+    assert headroom.gain_code({}) == 0
+    assert headroom.gain_code({"SIGNOFF_GAIN_CODE": "3"}) == 3
+    assert headroom.gain_code({"SIGNOFF_GAIN_CODE": "1.0"}) == 1
+    for text in ("", "three", "2.5", "8"):
+        with pytest.raises(HeadroomError):
+            headroom.gain_code({"SIGNOFF_GAIN_CODE": text})
+
+
+def test_switches_and_logic_are_not_signal_path():
+    for name in ("XMW1P", "XMGFP[7]", "XMGSN[0]", "XMGA1N"):
+        assert headroom.NOT_SIGNAL.match(name)
+    for name in ("XMIP", "XMSOP", "XMOP", "XMCN"):
+        assert not headroom.NOT_SIGNAL.match(name)

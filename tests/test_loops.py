@@ -90,6 +90,10 @@ def test_probe_insertion_moves_only_the_named_gates():
     assert any(l.startswith("XMSIN s1n probe_servo_n tails") for l in lines)
     assert "vprobe_cm probe_cm cmfb dc 0 ac 0" in lines
     assert "iprobe_dm_n 0 inn dc 0 ac 0" in lines
+    # gain switches on the cut nets stay on the driving side
+    assert any(l.startswith("XMGFP[1] fbp1 son2 inp vss") for l in lines)
+    assert any(l.startswith("XMGFN[1] fbn1 son2 inn vss") for l in lines)
+    assert any(l.startswith("XMGSP[2] sip4 son2 sxp vss") for l in lines)
 
 
 def test_core_cuts_follow_nets_in_either_diffusion_order():
@@ -122,6 +126,15 @@ def test_probe_insertion_fails_on_a_missing_device():
         loops.insert_probes(core.replace("va_a", "vx_a"), CORE_CUTS)
     with pytest.raises(LoopError, match="fvfp_b"):
         loops.insert_probes(core.replace("X5 dn_b vbp pl_b", "X5 dn_b vbn pl_b"), CORE_CUTS)
+
+
+def test_gain_code_from_the_environment():
+    assert loops.gain_code({}) == 0
+    assert loops.gain_code({"SIGNOFF_GAIN_CODE": "2"}) == 2
+    assert loops.gain_code({"SIGNOFF_GAIN_CODE": "3.0"}) == 3
+    for text in ("", "x", "1.5", "4", "-1"):
+        with pytest.raises(LoopError):
+            loops.gain_code({"SIGNOFF_GAIN_CODE": text})
 
 
 def test_missing_or_garbled_result_fails(tmp_path):

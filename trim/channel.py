@@ -13,7 +13,7 @@ SEED_TOLERANCE = 1e-4
 # Trim pins, their inverters and the gates they switch go from rail to rail with a code.
 # Seeded at the first code's levels, an op at another code fails its direct Newton
 # iterations and falls back to gmin stepping, so these nodes are left to the solver.
-TRIM_LOGIC = r"(^|\.)(b[lt]\d(_drive)?|bt[bi]\d|b[bt]\d_[ab]|[pn]gt\d_[ab])$"
+TRIM_LOGIC = r"(^|\.)(b[lt]\d(_drive)?|bt[bi]\d|b[bt]\d_[ab]|[pn]gt\d_[ab]|g\d(_drive)?|g\d[bi]|son\d|gn(and|or))$"
 
 DECK = """touchrx trim session
 .include {header}

@@ -14,6 +14,8 @@ C {opin.sym} -800 -1030 0 0 {name=p6 lab=outn}
 C {ipin.sym} -800 -1010 0 0 {name=p7 lab=vcm}
 C {iopin.sym} -800 -990 0 0 {name=p8 lab=ib}
 C {ipin.sym} -800 -970 0 0 {name=p9 lab=settle}
+C {ipin.sym} -650 -1130 0 0 {name=p10 lab=g0}
+C {ipin.sym} -650 -1110 0 0 {name=p11 lab=g1}
 T {Every PMOS source copies MB (8/1 at 10 uA from ib). L 1 in all of them,
 so the ratios hold over Vds.} -600 -1020 0 0 0.2 0.2 {}
 
@@ -315,17 +317,18 @@ C {lab_pin.sym} 480 60 0 1 {name=l113 lab=s1n}
 T {Miller compensation, 3.7 pF as four units
 and 10.7 kohm: servo loop near 0.9 MHz
 with 116 degrees at tt} 280 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -640 330 0 0 {name=RIP W=0.35 L=205 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -640 300 0 0 {name=l114 lab=outp}
+C {sky130_fd_pr/res_high_po.sym} -640 330 0 0 {name=RIP[7:0] W=0.35 L=205 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -640 300 0 0 {name=l114 lab=outp,sip1,sip2,sip3,sip4,sip5,sip6,sip7}
 C {lab_pin.sym} -660 330 0 0 {name=l115 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -640 470 0 0 {name=RIN W=0.35 L=205 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -640 440 0 0 {name=l116 lab=outn}
+C {sky130_fd_pr/res_high_po.sym} -640 470 0 0 {name=RIN[7:0] W=0.35 L=205 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -640 440 0 0 {name=l116 lab=outn,sin1,sin2,sin3,sin4,sin5,sin6,sin7}
 C {lab_pin.sym} -660 470 0 0 {name=l117 lab=vss}
-T {205 kohm} -620 260 0 0 0.2 0.2 {}
-N -640 360 -560 360 {lab=sxp}
-N -640 500 -560 500 {lab=sxn}
-C {lab_pin.sym} -560 360 0 1 {name=l118 lab=sxp}
-C {lab_pin.sym} -560 500 0 1 {name=l119 lab=sxn}
+T {RIP and RIN: strings of eight
+205 kohm units, shorted down
+to 1, 2 or 4 of them by MGSP
+and MGSN (Gain select)} -800 540 0 0 0.2 0.2 {}
+C {lab_pin.sym} -640 360 0 1 {name=l118 lab=sip1,sip2,sip3,sip4,sip5,sip6,sip7,sxp}
+C {lab_pin.sym} -640 500 0 1 {name=l119 lab=sin1,sin2,sin3,sin4,sin5,sin6,sin7,sxn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -420 330 3 0 {name=CS1P[3:0] W=24.42 L=24.42 MF=1 spiceprefix=X model=cap_mim_m3_1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 330 3 0 {name=CS2P[3:0] W=24.42 L=24.42 MF=1 spiceprefix=X model=cap_mim_m3_1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -420 470 3 0 {name=CS1N[3:0] W=24.42 L=24.42 MF=1 spiceprefix=X model=cap_mim_m3_1}
@@ -418,27 +421,43 @@ C {lab_pin.sym} 1340 60 0 1 {name=l159 lab=vss}
 T {1/0.15, 2 kohm at ss} 900 120 0 0 0.2 0.2 {}
 
 T {Feedback network} 800 230 0 0 0.4 0.4 {}
-T {Rf with Cf on each side. Rf is 2.91 kohm at the kit's 2.85 um width and sets the
-mid-band transimpedance with the Z mirrors' gain. Cf is 8.75 pF as six units of 26.85 um,
-because the MIM generator stops at 30 um. Rf and Cf put the pole near 6.2 MHz.} 800 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 400 0 0 {name=Rfp W=2.85 L=24.87 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 400 0 0 {name=Cfp[5:0] W=26.85 L=26.85 MF=1 spiceprefix=X model=cap_mim_m3_1}
+T {Each side is eight identical branches, one Rf unit with one Cf unit, each with its own
+switch at the virtual-ground end, where the voltage barely moves. Codes 0 to 3 turn on 8, 4,
+2 and 1 branches, so the transimpedance doubles a code while every branch keeps its own pole
+near 6.2 MHz. A switch's 160 ohm adds the same error to every branch, so the ratios hold.
+Both sides' branches are drawn as one common-centroid array of 16.} 800 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 400 0 0 {name=Rfp[7:0] W=2.85 L=206.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 400 0 0 {name=Cfp[7:0] W=23.23 L=23.23 MF=1 spiceprefix=X model=cap_mim_m3_1}
 N 840 370 900 370 {lab=outp}
 N 900 370 1000 370 {lab=outp}
-N 840 430 900 430 {lab=inp}
-N 900 430 1000 430 {lab=inp}
 C {lab_pin.sym} 840 370 0 0 {name=l160 lab=outp}
-C {lab_pin.sym} 840 430 0 0 {name=l161 lab=inp}
+C {lab_pin.sym} 900 430 0 0 {name=l161 lab=fbp7,fbp6,fbp5,fbp4,fbp3,fbp2,fbp1,fbp0}
 C {lab_pin.sym} 880 400 0 0 {name=l162 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 400 0 0 {name=Rfn W=2.85 L=24.87 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 400 0 0 {name=Cfn[5:0] W=26.85 L=26.85 MF=1 spiceprefix=X model=cap_mim_m3_1}
+C {lab_pin.sym} 1000 430 0 1 {name=l174 lab=fbp7,fbp6,fbp5,fbp4,fbp3,fbp2,fbp1,fbp0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 520 0 0 {name=MGFP[7:0] L=0.15 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 940 490 0 1 {name=l175 lab=fbp7,fbp6,fbp5,fbp4,fbp3,fbp2,fbp1,fbp0}
+C {lab_pin.sym} 900 520 0 0 {name=l176 lab=son0,son0,son0,son0,son1,son1,son2,vdd}
+C {lab_pin.sym} 940 550 0 1 {name=l177 lab=inp}
+C {lab_pin.sym} 940 520 0 1 {name=l178 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 400 0 0 {name=Rfn[7:0] W=2.85 L=206.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 400 0 0 {name=Cfn[7:0] W=23.23 L=23.23 MF=1 spiceprefix=X model=cap_mim_m3_1}
 N 1140 370 1200 370 {lab=outn}
 N 1200 370 1300 370 {lab=outn}
-N 1140 430 1200 430 {lab=inn}
-N 1200 430 1300 430 {lab=inn}
 C {lab_pin.sym} 1140 370 0 0 {name=l163 lab=outn}
-C {lab_pin.sym} 1140 430 0 0 {name=l164 lab=inn}
+C {lab_pin.sym} 1200 430 0 0 {name=l164 lab=fbn7,fbn6,fbn5,fbn4,fbn3,fbn2,fbn1,fbn0}
 C {lab_pin.sym} 1180 400 0 0 {name=l165 lab=vss}
+C {lab_pin.sym} 1300 430 0 1 {name=l179 lab=fbn7,fbn6,fbn5,fbn4,fbn3,fbn2,fbn1,fbn0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1220 520 0 0 {name=MGFN[7:0] L=0.15 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1240 490 0 1 {name=l180 lab=fbn7,fbn6,fbn5,fbn4,fbn3,fbn2,fbn1,fbn0}
+C {lab_pin.sym} 1200 520 0 0 {name=l181 lab=son0,son0,son0,son0,son1,son1,son2,vdd}
+C {lab_pin.sym} 1240 550 0 1 {name=l182 lab=inn}
+C {lab_pin.sym} 1240 520 0 1 {name=l183 lab=vss}
+T {Rf units 23.7 kohm at 2.85 um, eight
+in parallel with their switches give
+2.98 kohm at code 0. Cf units 1.09 pF,
+the largest square that keeps Rf Cf.
+Switches 8/0.15 lvt, 160 ohm at tt
+with the source near 0.54 V.} 800 590 0 0 0.2 0.2 {}
 C {capa.sym} 1440 400 0 0 {name=Cwip m=1 value=30f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1440 370 0 1 {name=l166 lab=inp}
 C {lab_pin.sym} 1440 430 0 1 {name=l167 lab=vss}
@@ -446,3 +465,120 @@ C {capa.sym} 1540 400 0 0 {name=Cwin m=1 value=30f footprint=1206 device="wire l
 C {lab_pin.sym} 1540 370 0 1 {name=l168 lab=inn}
 C {lab_pin.sym} 1540 430 0 1 {name=l169 lab=vss}
 T {wire loads} 1440 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 650 0 0 {name=MGSP[2:0] L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -540 620 0 1 {name=l184 lab=sip4,sip2,sip1}
+C {lab_pin.sym} -580 650 0 0 {name=l185 lab=son2,son1,son0}
+C {lab_pin.sym} -540 680 0 1 {name=l186 lab=sxp,sip4,sip2}
+C {lab_pin.sym} -540 650 0 1 {name=l187 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -360 650 0 0 {name=MGSN[2:0] L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -340 620 0 1 {name=l188 lab=sin4,sin2,sin1}
+C {lab_pin.sym} -380 650 0 0 {name=l189 lab=son2,son1,son0}
+C {lab_pin.sym} -340 680 0 1 {name=l190 lab=sxn,sin4,sin2}
+C {lab_pin.sym} -340 650 0 1 {name=l191 lab=vss}
+T {MGSP and MGSN, 4/0.15 lvt, 320 ohm at tt: the string
+carries almost no current, so their three in series
+at code 0 move f0 by about 0.3%. They sit at the
+servo's input end, which is a virtual ground.} -800 720 0 0 0.2 0.2 {}
+
+T {Gain select} 1600 -340 0 0 0.4 0.4 {}
+T {g0 and g1 each pass two inverters on the TIA's vdd and vss. The decoded gates turn on
+son2 below code 3, son1 below code 2 and son0 at code 0 only, and these drive both the
+Rf branch switches and the servo string switches.} 1600 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -150 0 0 {name=MGI0P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 -150 0 0 {name=l192 lab=g0}
+C {lab_pin.sym} 1720 -180 0 1 {name=l193 lab=vdd}
+C {lab_pin.sym} 1720 -150 0 1 {name=l194 lab=vdd}
+C {lab_pin.sym} 1720 -120 0 1 {name=l195 lab=g0b}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -50 0 0 {name=MGI0N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 -50 0 0 {name=l196 lab=g0}
+C {lab_pin.sym} 1720 -80 0 1 {name=l197 lab=g0b}
+C {lab_pin.sym} 1720 -20 0 1 {name=l198 lab=vss}
+C {lab_pin.sym} 1720 -50 0 1 {name=l199 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1850 -150 0 0 {name=MGB0P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1830 -150 0 0 {name=l200 lab=g0b}
+C {lab_pin.sym} 1870 -180 0 1 {name=l201 lab=vdd}
+C {lab_pin.sym} 1870 -150 0 1 {name=l202 lab=vdd}
+C {lab_pin.sym} 1870 -120 0 1 {name=l203 lab=g0i}
+C {sky130_fd_pr/nfet_01v8.sym} 1850 -50 0 0 {name=MGB0N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1830 -50 0 0 {name=l204 lab=g0b}
+C {lab_pin.sym} 1870 -80 0 1 {name=l205 lab=g0i}
+C {lab_pin.sym} 1870 -20 0 1 {name=l206 lab=vss}
+C {lab_pin.sym} 1870 -50 0 1 {name=l207 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 100 0 0 {name=MGI1P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 100 0 0 {name=l208 lab=g1}
+C {lab_pin.sym} 1720 70 0 1 {name=l209 lab=vdd}
+C {lab_pin.sym} 1720 100 0 1 {name=l210 lab=vdd}
+C {lab_pin.sym} 1720 130 0 1 {name=l211 lab=g1b}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=MGI1N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 200 0 0 {name=l212 lab=g1}
+C {lab_pin.sym} 1720 170 0 1 {name=l213 lab=g1b}
+C {lab_pin.sym} 1720 230 0 1 {name=l214 lab=vss}
+C {lab_pin.sym} 1720 200 0 1 {name=l215 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1850 100 0 0 {name=MGB1P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1830 100 0 0 {name=l216 lab=g1b}
+C {lab_pin.sym} 1870 70 0 1 {name=l217 lab=vdd}
+C {lab_pin.sym} 1870 100 0 1 {name=l218 lab=vdd}
+C {lab_pin.sym} 1870 130 0 1 {name=l219 lab=g1i}
+C {sky130_fd_pr/nfet_01v8.sym} 1850 200 0 0 {name=MGB1N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1830 200 0 0 {name=l220 lab=g1b}
+C {lab_pin.sym} 1870 170 0 1 {name=l221 lab=g1i}
+C {lab_pin.sym} 1870 230 0 1 {name=l222 lab=vss}
+C {lab_pin.sym} 1870 200 0 1 {name=l223 lab=vss}
+T {input pairs, P 1/0.15 and N 0.42/0.15} 1680 260 0 0 0.2 0.2 {}
+
+T {son2, NAND} 2040 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2050 -250 0 0 {name=MGA1P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2030 -250 0 0 {name=l224 lab=g0i}
+C {lab_pin.sym} 2070 -280 0 1 {name=l225 lab=vdd}
+C {lab_pin.sym} 2070 -250 0 1 {name=l226 lab=vdd}
+C {lab_pin.sym} 2070 -220 0 1 {name=l227 lab=son2}
+C {sky130_fd_pr/pfet_01v8.sym} 2150 -250 0 0 {name=MGA2P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2130 -250 0 0 {name=l228 lab=g1i}
+C {lab_pin.sym} 2170 -280 0 1 {name=l229 lab=vdd}
+C {lab_pin.sym} 2170 -250 0 1 {name=l230 lab=vdd}
+C {lab_pin.sym} 2170 -220 0 1 {name=l231 lab=son2}
+C {sky130_fd_pr/nfet_01v8.sym} 2050 -150 0 0 {name=MGA1N L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2030 -150 0 0 {name=l232 lab=g0i}
+C {lab_pin.sym} 2070 -180 0 1 {name=l233 lab=son2}
+C {lab_pin.sym} 2070 -120 0 1 {name=l234 lab=gnand}
+C {lab_pin.sym} 2070 -150 0 1 {name=l235 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2050 -50 0 0 {name=MGA2N L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2030 -50 0 0 {name=l236 lab=g1i}
+C {lab_pin.sym} 2070 -80 0 1 {name=l237 lab=gnand}
+C {lab_pin.sym} 2070 -20 0 1 {name=l238 lab=vss}
+C {lab_pin.sym} 2070 -50 0 1 {name=l239 lab=vss}
+
+T {son1} 2340 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2350 -250 0 0 {name=MGD1P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2330 -250 0 0 {name=l240 lab=g1i}
+C {lab_pin.sym} 2370 -280 0 1 {name=l241 lab=vdd}
+C {lab_pin.sym} 2370 -250 0 1 {name=l242 lab=vdd}
+C {lab_pin.sym} 2370 -220 0 1 {name=l243 lab=son1}
+C {sky130_fd_pr/nfet_01v8.sym} 2350 -150 0 0 {name=MGD1N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2330 -150 0 0 {name=l244 lab=g1i}
+C {lab_pin.sym} 2370 -180 0 1 {name=l245 lab=son1}
+C {lab_pin.sym} 2370 -120 0 1 {name=l246 lab=vss}
+C {lab_pin.sym} 2370 -150 0 1 {name=l247 lab=vss}
+
+T {son0, NOR} 2040 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2050 150 0 0 {name=MGO1P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2030 150 0 0 {name=l248 lab=g0i}
+C {lab_pin.sym} 2070 120 0 1 {name=l249 lab=vdd}
+C {lab_pin.sym} 2070 150 0 1 {name=l250 lab=vdd}
+C {lab_pin.sym} 2070 180 0 1 {name=l251 lab=gnor}
+C {sky130_fd_pr/pfet_01v8.sym} 2050 250 0 0 {name=MGO2P L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2030 250 0 0 {name=l252 lab=g1i}
+C {lab_pin.sym} 2070 220 0 1 {name=l253 lab=gnor}
+C {lab_pin.sym} 2070 250 0 1 {name=l254 lab=vdd}
+C {lab_pin.sym} 2070 280 0 1 {name=l255 lab=son0}
+C {sky130_fd_pr/nfet_01v8.sym} 2050 350 0 0 {name=MGO1N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2030 350 0 0 {name=l256 lab=g0i}
+C {lab_pin.sym} 2070 320 0 1 {name=l257 lab=son0}
+C {lab_pin.sym} 2070 380 0 1 {name=l258 lab=vss}
+C {lab_pin.sym} 2070 350 0 1 {name=l259 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2150 350 0 0 {name=MGO2N L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2130 350 0 0 {name=l260 lab=g1i}
+C {lab_pin.sym} 2170 320 0 1 {name=l261 lab=son0}
+C {lab_pin.sym} 2170 380 0 1 {name=l262 lab=vss}
+C {lab_pin.sym} 2170 350 0 1 {name=l263 lab=vss}
+T {Series devices at twice the width} 2040 410 0 0 0.2 0.2 {}
