@@ -454,8 +454,9 @@ C {lab_pin.sym} 1240 550 0 1 {name=l182 lab=inn}
 C {lab_pin.sym} 1240 520 0 1 {name=l183 lab=vss}
 T {Rf units 23.7 kohm at 2.85 um, eight
 in parallel with their switches give
-2.98 kohm at code 0. Cf units 1.09 pF,
-the largest square that keeps Rf Cf.
+2.98 kohm at code 0. Cf units 1.09 pF
+(23.23 um), an eighth of the 8.75 pF
+before, so each branch keeps Rf Cf.
 Switches 8/0.15 lvt, 160 ohm at tt
 with the source near 0.54 V.} 800 590 0 0 0.2 0.2 {}
 C {capa.sym} 1440 400 0 0 {name=Cwip m=1 value=30f footprint=1206 device="wire load"}
@@ -477,7 +478,7 @@ C {lab_pin.sym} -340 680 0 1 {name=l190 lab=sxn,sin4,sin2}
 C {lab_pin.sym} -340 650 0 1 {name=l191 lab=vss}
 T {MGSP and MGSN, 4/0.15 lvt, 320 ohm at tt: the string
 carries almost no current, so their three in series
-at code 0 move f0 by about 0.3%. They sit at the
+at code 0 move f0 by about 0.2%. They sit at the
 servo's input end, which is a virtual ground.} -800 720 0 0 0.2 0.2 {}
 
 T {Gain select} 1600 -340 0 0 0.4 0.4 {}
