@@ -150,6 +150,55 @@ the ten samples leave 80.2 to 89.6 mV (`signoff sim signoff/touchrx.toml headroo
 --samples 10`). The zt, tiadc, loops, noise, startup and headroom rows still hold at tt, ss
 and ff. Where the 9 uA offset of that sample comes from was not traced.
 
+**Gain select.** g0 and g1 (gain0 and gain1 at the top level, bit 0 on g0) set the
+transimpedance to 1, 2, 4 and 8 times the nominal 5.5 kohm for codes 0 to 3. Each side's
+feedback is now eight identical branches, a 23.7 kohm Rf unit (2.85 by 206.4 um) beside a
+1.09 pF Cf unit (23.23 um), each branch with its own 8/0.15 lvt NMOS switch at the input
+end. Codes 0 to 3 turn on 8, 4, 2 and 1 branches. Every branch keeps the same pole, and a
+switch's 160 ohm is the same small part of every branch, so only branch mismatch enters the
+ratios. The servo keeps its injection resistors RSP and RSN. What it senses is scaled
+instead: RIP and RIN are strings of eight 205 kohm units, and three switches at the servo's
+input end short all but 1, 2 or 4 of them, so Rf / (RSP RIP) and with it f0 and Q stay as
+they were, and the servo keeps its full current range at every code. The higher codes are
+for smaller signals only. The current each TIA side carries and the conveyors' distortion
+follow the TX amplitude, not Rf, so no code takes a larger TX amplitude than code 0.
+
+The decoded gates are son2 (code below 3), son1 (below 2) and son0 (code 0), from a NAND, an
+inverter and a NOR after the two inverter pairs. The switches and the logic are named MG...
+so that the headroom bench leaves them out like the settle switches, because they work in
+triode or at a rail. The loops, headroom and zt benches read the code from the run's
+gain_code, and zt, above code 0, runs code 0 again on the same sample and prints
+ratio_error_pct.
+
+Worst figures over tt, ss and ff, TIA from its schematic and the core extracted (`signoff sim
+signoff/touchrx.toml BENCH --corner C --at gain_code=0,1,2,3 -j 2` at commit 71a38d7):
+
+| Figure | Limit | Code 0 | Code 1 | Code 2 | Code 3 |
+|---|---|---|---|---|---|
+| Ratio error of the least transimpedance (zt) | at most 5% | | 0.64% (ff) | 0.89% (ff) | 0.96% (ff) |
+| Least transimpedance, 50 kHz to 1.65 MHz (zt) | | 4,800 ohm (ff) | 9,661 ohm (ff) | 19,368 ohm (ff) | 38,764 ohm (ff) |
+| Ripple (zt) | at most 1 dB | 0.53 dB (ss) | 0.61 dB (ss) | 0.68 dB (ss) | 0.76 dB (ss) |
+| Upper -3 dB frequency (zt) | at least 3 MHz | 5.29 MHz (ss) | 4.92 MHz (ss) | 4.70 MHz (ss) | 4.45 MHz (ss) |
+| Differential loop phase margin (loops) | at least 45 deg | 78.4 deg (ff) | 80.8 deg (ff) | 83.1 deg (ff) | 84.2 deg (ff) |
+| Common-mode loop phase margin, panel 0 and 1 (loops) | at least 45 deg | 58.3 deg (ff) | 57.8 deg (ff) | 57.4 deg (ff) | 57.0 deg (ff) |
+| Servo loop phase margin (loops) | at least 45 deg | 115.7 deg (ff) | 106.8 deg (ff) | 102.5 deg (ff) | 100.5 deg (ff) |
+| Input-referred noise at 1 MHz (noise) | at most 40 pA/rtHz | 20.6 (ff) | 20.1 (ff) | 20.0 (ff) | 19.9 (ff) |
+
+At code 3 the ten ss mismatch samples of the headroom bench leave 80.2 to 89.6 mV
+(`signoff sim signoff/touchrx.toml headroom --corner ss --samples 10 --at gain_code=3 -j 2`,
+commit 71a38d7, extracted core), the same as at code 0, because the servo sinks the same
+offset current through the same RSP and RSN.
+
+Code 0 keeps its rows. Against the extracted figures before the change, the least
+transimpedance went from 5,363 to 5,370 ohm at tt and from 4,788 to 4,800 ohm at ff, and the
+bandwidth at ss from 5.19 to 5.29 MHz. The differential loop's phase margin fell from 86.3
+to 81.2 degrees at tt and from 82.9 to 78.4 degrees at ff. This was not traced further, and
+the likely cause is the capacitance that the sixteen switches add at inp and inn.
+
+**Sheet netlisted with status 10.** With the branch switches drawn and their decoded gates
+not yet driven, xschem wrote the netlist but exited with status 10, so make stopped. It
+exits 0 once every gate net has its driver.
+
 ## Core layout
 
 **Latch-up spacing in the PMOS Z array.** Magic's full rules flagged 90 places where p-diffusion
