@@ -1,6 +1,7 @@
 touchrx lin: electrode A alone at full and at one-tenth amplitude, B on a quiet source
 .include benches/include/channel.spice
 .include benches/include/powered.spice
+.include benches/include/bias.spice
 
 .param lin_amp=1
 xtxa txa 0 txsource amp={lin_amp}

@@ -57,6 +57,7 @@ DECK = """touchrx loops: Tian probes at panel = {panel}
 .include {cells}
 .include {root}/benches/include/channel.spice
 .include {root}/benches/include/powered.spice
+{bias}
 .options reltol=1e-4
 
 vtxa txa 0 0
@@ -207,6 +208,21 @@ def run_deck(folder, deck_text, name="loops"):
         log.write(result.stderr)
     if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.IGNORECASE | re.MULTILINE):
         raise LoopError(f"ngspice failed, see {log_path}")
+    return result.stdout
+
+
+def printed_bias_code(output):
+    """The code that the bias search of benches/include/bias.spice printed."""
+    found = re.findall(r"^bias_code = (\S+)\s*$", output, re.MULTILINE)
+    if len(found) != 1:
+        raise LoopError(f"expected one 'bias_code = ' line, found {len(found)}")
+    try:
+        code = int(found[0])
+    except ValueError:
+        raise LoopError(f"bias_code = {found[0]} is not a code") from None
+    if not 0 <= code <= 15:
+        raise LoopError(f"bias_code = {code} is out of range")
+    return code
 
 
 NODE_VALUE = re.compile(r"^([A-Za-z0-9_.\[\]]+) = (\S+)$")
@@ -285,15 +301,21 @@ def main(argv=None):
         probed_path = os.path.join(folder, "cells_probed.spice")
         with open(probed_path, "w") as handle:
             handle.write(probed)
-        common = dict(panel=panel, header=header, cells=probed_path, root=os.getcwd(),
+        root = os.getcwd()
+        common = dict(panel=panel, header=header, cells=probed_path, root=root,
                       networks=NETWORKS if panel else "")
+
+        # the bias search runs in the first deck, whose operating point then seeds the second
         op_path = os.path.join(folder, "op.txt")
-        run_deck(folder, DECK.format(**common, nodesets="", saves="", runs=f"op\nprint all > {op_path}"), "op")
+        output = run_deck(folder, DECK.format(**common, bias=f".include {root}/benches/include/bias.spice",
+                                              nodesets="", saves="", runs=f"op\nprint all > {op_path}"), "op")
+        bias_code = printed_bias_code(output)
         if not os.path.isfile(op_path):
             raise LoopError(f"{op_path}: no operating point")
         with open(op_path) as handle:
             seeds = nodesets(handle.read())
-        run_deck(folder, DECK.format(**common, nodesets=seeds, saves=saves(loops), runs=runs(loops)))
+        run_deck(folder, DECK.format(**common, bias=f".param bias_code={bias_code}", nodesets=seeds,
+                                     saves=saves(loops), runs=runs(loops)))
         margins = {loop: loop_margin(folder, loop) for loop in loops}
     except (LoopError, NetlistError) as error:
         print(f"loops: {error}", file=sys.stderr)
@@ -301,6 +323,7 @@ def main(argv=None):
 
     for loop in loops:
         print(f"# {loop}: {margins[loop][0]:.1f} deg at {margins[loop][1] / 1e6:.4g} MHz", file=sys.stderr)
+    print(f"bias_code = {bias_code}")
     if panel_set:
         print(f"cmfb_pm_deg = {margins['cm'][0]:.4g}")
         print(f"cmfb_unity_mhz = {margins['cm'][1] / 1e6:.4g}")

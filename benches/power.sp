@@ -1,6 +1,7 @@
 touchrx power: quiet sources, nominal codes, en high
 .include benches/include/channel.spice
 .include benches/include/powered.spice
+.include benches/include/bias.spice
 
 vtxa txa 0 0
 vtxb txb 0 0

@@ -1,5 +1,6 @@
 touchrx startup: supply ramp from dead with en tied high, then en raised with the supply up
 .include benches/include/channel.spice
+.include benches/include/bias.spice
 
 vtxa txa 0 0
 vtxb txb 0 0
@@ -7,10 +8,11 @@ xela txa rxa electrode
 xelb txb rxb electrode
 
 * case 1 ramps the supply from 0 in {ramp} with en following it through 1 kohm;
-* case 2 holds the supply and raises en with a 1 ns edge at en_at
+* case 2 holds the supply and raises en with a 1 ns edge at en_at.
+* The dc levels (supply up, en high) are what the bias search's operating points see.
 .param case2=0 en_at=2u
-vsupply supply 0 pwl(0 {vdd * case2} {ramp} {vdd})
-ven en_drive supply pwl(0 {-vdd * case2} {en_at} {-vdd * case2} {en_at + 1n} 0)
+vsupply supply 0 dc {vdd} pwl(0 {vdd * case2} {ramp} {vdd})
+ven en_drive supply dc 0 pwl(0 {-vdd * case2} {en_at} {-vdd * case2} {en_at + 1n} 0)
 
 * parameters made readable in the control block
 vpar_start par_start 0 {case2 ? en_at + 1n : ramp}

@@ -1,5 +1,6 @@
 touchrx supply: 1 V AC on the supply with every pin held at a fixed level, as a register on another supply holds it
 .include benches/include/channel.spice
+.include benches/include/bias.spice
 
 vsupply supply 0 dc {vdd} ac 1
 ven en_drive 0 {vdd}

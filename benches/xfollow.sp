@@ -1,5 +1,6 @@
 touchrx xfollow: X follower response to an AC source in series between vref and both Y inputs
 .include benches/include/panel.spice
+.include benches/include/bias.spice
 
 * leaf cells wired as in touchrx, with the source between vref and y
 vsupply supply 0 {vdd}
@@ -13,14 +14,20 @@ vmon mon 0 0.9
 xsamplep outp 0 sampler
 xsamplen outn 0 sampler
 
-* static pins at nominal codes: bias 7, balance 16, en high, settle low
+* static pins: bias_trim from the bias search, balance 16, en high, settle low
+.param bias_code=7
+.func codebit(code, k) {floor(code / 2**k) - 2 * floor(code / 2**(k + 1))}
 ren en_level en 1k
 ven en_level 0 {vdd}
 rsettle settle 0 1k
-rbt0 bt0 vdd 1k
-rbt1 bt1 vdd 1k
-rbt2 bt2 vdd 1k
-rbt3 bt3 0 1k
+vbt0 bt0_drive 0 {vdd * codebit(bias_code, 0)}
+rbt0 bt0_drive bt0 1k
+vbt1 bt1_drive 0 {vdd * codebit(bias_code, 1)}
+rbt1 bt1_drive bt1 1k
+vbt2 bt2_drive 0 {vdd * codebit(bias_code, 2)}
+rbt2 bt2_drive bt2 1k
+vbt3 bt3_drive 0 {vdd * codebit(bias_code, 3)}
+rbt3 bt3_drive bt3 1k
 rbl0 bl0 0 1k
 rbl1 bl1 0 1k
 rbl2 bl2 0 1k

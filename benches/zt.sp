@@ -1,6 +1,7 @@
 touchrx zt: differential output over electrode A current, TX B quiet
 .include benches/include/channel.spice
 .include benches/include/powered.spice
+.include benches/include/bias.spice
 
 vtxa txa 0 dc 0 ac 1
 vsense txa txa_sense 0

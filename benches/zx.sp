@@ -1,6 +1,7 @@
 touchrx zx: 1 A AC into one X pin with its network removed, the other network on a quiet source
 .include benches/include/channel.spice
 .include benches/include/powered.spice
+.include benches/include/bias.spice
 
 vtxa txa 0 0
 vtxb txb 0 0

@@ -244,6 +244,7 @@ CHANNEL_DECK = """model bench: {what} channel
 {includes}
 .include {root}/benches/include/channel.spice
 .include {root}/benches/include/powered.spice
+.param bias_code={bias_code}
 vtxa txa 0 dc 0 ac 1
 vsense txa txa_sense 0
 vtxb txb 0 0
@@ -267,6 +268,33 @@ echo "zt = $&zt"
 .endc
 .end
 """
+
+# the production bias search on the transistor channel, at 27 C and 1.8 V
+SEARCH_DECK = """model bench: bias search
+.include {header}
+.include {netlist}
+.include {root}/benches/include/channel.spice
+.include {root}/benches/include/powered.spice
+.include {root}/benches/include/bias.spice
+vtxa txa 0 0
+vtxb txb 0 0
+xela txa rxa electrode
+xelb txb rxb electrode
+.end
+"""
+
+
+def printed_code(output):
+    """The bias code that benches/include/bias.spice printed."""
+    value = printed(output, "bias_code")
+    if value != int(value) or not 0 <= value <= 15:
+        raise BenchError(f"bias_code = {value} is not a code")
+    return int(value)
+
+
+def trimmed_code(folder, header, netlist, root):
+    return printed_code(ngspice(folder, "search", SEARCH_DECK.format(header=header, netlist=netlist, root=root)))
+
 
 def peak_current(folder, root):
     """Largest electrode current of the full frame into a held X node, over its second and third envelope."""
@@ -316,7 +344,7 @@ def reference_block(folder, header, netlist, root, vdd):
     }
 
 
-def core_block(folder, header, netlist, root, vdd, vin, reach):
+def core_block(folder, header, netlist, root, vdd, vin, reach, bias_code):
     runs = []
     for code in BALANCE_CODES:
         alters = "\n".join(f"alter vbl{k} dc = {vdd * ((code >> k) & 1)}" for k in range(5))
@@ -325,7 +353,7 @@ def core_block(folder, header, netlist, root, vdd, vin, reach):
     b_start = a_end + RAMP_LEAD
     b_end = b_start + RAMP_LEAD + RAMP_TIME
     output = ngspice(folder, "core", CORE_DECK.format(
-        header=header, netlist=netlist, root=root, bias_bits=bits("bt", NOMINAL_BIAS, 4),
+        header=header, netlist=netlist, root=root, bias_bits=bits("bt", bias_code, 4),
         holders=holders("ib_tia", "ib_buf"), balance_bits=bits("bl", NOMINAL_BALANCE, 5), vin=vin,
         low=-reach, high=reach, lead=RAMP_LEAD, a_end=a_end, b_start=b_start, b_lead=b_start + RAMP_LEAD,
         b_end=b_end, step=RAMP_STEP, balance_runs="\n".join(runs)))
@@ -371,11 +399,11 @@ def core_block(folder, header, netlist, root, vdd, vin, reach):
     return parameters, admittance
 
 
-def tia_block(folder, header, netlist, root, vin, cz, gz):
+def tia_block(folder, header, netlist, root, vin, cz, gz, bias_code):
     # a negative or zero conductance would make the load an amplifier, so it is left out
     rz = 1 / gz if gz > 0 else 1e15
     output = ngspice(folder, "tia", TIA_DECK.format(
-        header=header, netlist=netlist, root=root, bias_bits=bits("bt", NOMINAL_BIAS, 4),
+        header=header, netlist=netlist, root=root, bias_bits=bits("bt", bias_code, 4),
         holders=holders("ib_core"), cz=max(cz, 0.0), rz=rz, vin=vin, analysis=TIA_AC))
     data = fit.load_sweep(os.path.join(folder, "tia_ac.txt"), 7)
     frequency = data[:, 0]
@@ -400,10 +428,10 @@ def tia_block(folder, header, netlist, root, vin, cz, gz):
     }
 
 
-def tia_level(folder, header, netlist, root):
+def tia_level(folder, header, netlist, root, bias_code):
     """The TIA's input level, which the core's Z outputs sit at."""
     output = ngspice(folder, "tia_level", TIA_DECK.format(
-        header=header, netlist=netlist, root=root, bias_bits=bits("bt", NOMINAL_BIAS, 4),
+        header=header, netlist=netlist, root=root, bias_bits=bits("bt", bias_code, 4),
         holders=holders("ib_core"), cz=0, rz=1e15, vin=0, analysis=""))
     return printed(output, "vin")
 
@@ -435,9 +463,9 @@ def write_parameters(path, parameters):
             handle.write(f".param {name} = {value:.10g}\n")
 
 
-def channel(folder, what, includes, preamble, root):
+def channel(folder, what, includes, preamble, root, bias_code):
     output = ngspice(folder, f"{what}_channel", CHANNEL_DECK.format(
-        what=what, includes=includes, preamble=preamble, root=root))
+        what=what, includes=includes, preamble=preamble, root=root, bias_code=bias_code))
     data = fit.load_sweep(os.path.join(folder, f"{what}_channel.txt"), 3)
     at_test = complex(printed(output, "gain_re"), printed(output, "gain_im"))
     return data[:, 0], data[:, 1] + 1j * data[:, 2], at_test, printed(output, "zt")
@@ -451,22 +479,25 @@ def run(header, netlist, folder, root, vdd):
     header = os.path.abspath(header)
     start_up(folder, root)
 
-    # blocks
+    # The blocks are fitted at the trimmed code. The reference's own fit stays at codes 0, 7
+    # and 15, because its model counts the code from 7.
+    bias_code = trimmed_code(folder, header, netlist, root)
     reach = COMPRESSION_REACH * peak_current(folder, root)
     parameters = reference_block(folder, header, netlist, root, vdd)
-    vin = tia_level(folder, header, netlist, root)
-    core, (cz, gz) = core_block(folder, header, netlist, root, vdd, vin, reach)
+    vin = tia_level(folder, header, netlist, root, bias_code)
+    core, (cz, gz) = core_block(folder, header, netlist, root, vdd, vin, reach, bias_code)
     parameters.update(core)
-    parameters.update(tia_block(folder, header, netlist, root, vin, cz, gz))
+    parameters.update(tia_block(folder, header, netlist, root, vin, cz, gz, bias_code))
     parameters["vdd"] = vdd
     write_parameters(os.path.join(folder, "parameters.spice"), parameters)
 
     # the two channels
     compile_model(folder)
     model_includes, preamble = model_lines(folder)
-    frequency, model_sweep, model_gain, model_zt = channel(folder, "model", model_includes, preamble, root)
+    frequency, model_sweep, model_gain, model_zt = channel(folder, "model", model_includes, preamble, root, bias_code)
     transistor_includes = f".include {header}\n.include {netlist}"
-    check, transistor_sweep, transistor_gain, _ = channel(folder, "transistor", transistor_includes, "", root)
+    check, transistor_sweep, transistor_gain, _ = channel(folder, "transistor", transistor_includes, "", root,
+                                                          bias_code)
     if len(check) != len(frequency) or np.any(np.abs(check / frequency - 1) > 1e-9):
         raise BenchError("the model and transistor sweeps have other frequencies")
 
@@ -479,6 +510,7 @@ def run(header, netlist, folder, root, vdd):
     if transistor_gain == 0 or model_gain == 0:
         raise BenchError("a channel gain at 1 MHz is zero")
     return {
+        "bias_code": bias_code,
         "error_db": abs(20 * math.log10(abs(model_gain) / abs(transistor_gain))),
         "phase_error_deg": abs(math.degrees(math.remainder(
             math.atan2(model_gain.imag, model_gain.real) - math.atan2(transistor_gain.imag, transistor_gain.real),
