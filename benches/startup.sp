@@ -1,4 +1,4 @@
-touchrx startup: supply ramp from dead with en tied high, then en raised with the supply up
+touchrx startup: supply ramp from dead with en tied high, en raised with the supply up, and release from the old latched dead state
 .include benches/include/channel.spice
 .include benches/include/bias.spice
 
@@ -7,15 +7,24 @@ vtxb txb 0 0
 xela txa rxa electrode
 xelb txb rxb electrode
 
-* case 1 ramps the supply from 0 in {ramp} with en following it through 1 kohm;
-* case 2 holds the supply and raises en with a 1 ns edge at en_at.
+* Case 1 ramps the supply from 0 in {ramp} with en following it through 1 kohm.
+* Case 2 holds the supply and raises en with a 1 ns edge at en_at.
+* Case 3 holds the supply and en and releases the reference at t = 0 from the state that
+* the first start-up latched into: core off, run high and the kick held off.
 * The dc levels (supply up, en high) are what the bias search's operating points see.
-.param case2=0 en_at=2u
-vsupply supply 0 dc {vdd} pwl(0 {vdd * case2} {ramp} {vdd})
-ven en_drive supply dc 0 pwl(0 {-vdd * case2} {en_at} {-vdd * case2} {en_at + 1n} 0)
+.param startup_case=1 en_at=2u
+vsupply supply 0 dc {vdd} pwl(0 {vdd * (startup_case != 1)} {ramp} {vdd})
+ven en_drive supply dc 0 pwl(0 {-vdd * (startup_case == 2)} {en_at} {-vdd * (startup_case == 2)} {en_at + 1n} 0)
+
+* Case 3's state is forced by .ic, held through its operating point and released at t = 0.
+* Cases 1 and 2 get the levels that they start from anyway: 0 from dead (uic), and the
+* en-low levels at full supply.
+.ic v(xdut.xref.pg)={vdd * (startup_case != 1)} v(xdut.xref.n1)=0
++ v(xdut.xref.run)={vdd * (startup_case == 3)} v(xdut.xref.runb)={vdd * (startup_case == 2)}
++ v(xdut.xref.nor1)={vdd * (startup_case == 2)} v(xdut.xref.kick)=0
 
 * parameters made readable in the control block
-vpar_start par_start 0 {case2 ? en_at + 1n : ramp}
+vpar_start par_start 0 {ramp * (startup_case == 1) + (en_at + 1n) * (startup_case == 2)}
 
 .control
 save mon vmon#branch par_start xdut.tiap xdut.tian xdut.vcm xdut.vref rxa rxb
@@ -40,7 +49,7 @@ if xb_ramp > xa_ramp
   set x_ramp = $&xb_ramp
 end
 
-alterparam case2=1
+alterparam startup_case=2
 reset
 save mon vmon#branch par_start xdut.tiap xdut.tian xdut.vcm xdut.vref rxa rxb
 tran 10n 80u 0 50n
@@ -76,6 +85,23 @@ let time_us = t_ramp * (t_ramp ge t_en) + t_en * (t_en gt t_ramp)
 * a reference that never started prints no figure
 if (i_ramp gt 5) & (i_en gt 5)
   echo "time_us = $&time_us"
+end
+set en_final = $&i_en
+
+alterparam startup_case=3
+reset
+save vmon#branch
+tran 10n 80u 0 50n
+let imon = -i(vmon)
+let ifinal = imon[length(imon) - 1]
+let tbad = time * (abs(imon / ifinal - 1) gt 0.02)
+let latched_us = vecmax(tbad) / 1e-6
+let i_latched = ifinal * 1e6
+let i_en = $en_final
+echo "latched_final_ua = $&i_latched"
+* The release must end near the en case's current; a core that stays dead has settled too.
+if abs(i_latched / i_en - 1) lt 0.02
+  echo "latched_us = $&latched_us"
 end
 .endc
 .end

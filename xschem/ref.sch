@@ -140,10 +140,10 @@ T {off switches: pg to vdd and
 n1 to vss while en is low} -200 -890 0 0 0.2 0.2 {}
 
 T {Start-up} -700 -560 0 0 0.4 0.4 {}
-T {Armed while en is low. MS pulls pg down until MND sees the core
-run, then the latch (run) holds the kick off. CUP and CDN set the
-latch's state on a supply ramp from dead, when the logic is not
-yet alive.} -700 -520 0 0 0.2 0.2 {}
+T {MS pulls pg down whenever en is high and MND sees the core below
+2 to 4 uA. Nothing latches, so a core that collapses at any time
+restarts by itself. CUP and CDN hold runb high and run low on a
+supply ramp from dead, while the logic is not yet alive.} -700 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -760 -340 0 0 {name=CUP W=10 L=10 MF=1 spiceprefix=X model=cap_mim_m3_1}
 C {lab_pin.sym} -760 -370 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} -760 -310 0 0 {name=l44 lab=runb}
@@ -152,28 +152,22 @@ C {lab_pin.sym} -760 -230 0 0 {name=l45 lab=run}
 C {lab_pin.sym} -760 -170 0 0 {name=l46 lab=vss}
 T {200 fF each} -860 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -600 -400 0 0 {name=MHU L=8 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -620 -400 0 0 {name=l47 lab=run}
+C {lab_pin.sym} -620 -400 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} -580 -430 0 1 {name=l48 lab=vdd}
 C {lab_pin.sym} -580 -400 0 1 {name=l49 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -480 -400 0 0 {name=MRU L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -500 -400 0 0 {name=l50 lab=eni}
-C {lab_pin.sym} -460 -430 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} -460 -400 0 1 {name=l52 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -600 -250 0 0 {name=MND L=4 W=30 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -620 -250 0 0 {name=l53 lab=n1}
 C {lab_pin.sym} -580 -220 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} -580 -250 0 1 {name=l55 lab=vss}
 N -580 -370 -580 -330 {lab=runb}
 N -580 -330 -580 -280 {lab=runb}
-N -460 -370 -460 -330 {lab=runb}
 N -580 -330 -460 -330 {lab=runb}
 N -460 -330 -400 -330 {lab=runb}
 C {lab_pin.sym} -400 -330 0 1 {name=l56 lab=runb}
 T {MND: half of M1, trips once
 the core passes 2 to 4 uA.
-MHU: L 8 holds runb with 1 to
-1.9 uA. MRU sets runb while
-en is low.} -560 -210 0 0 0.2 0.2 {}
+MHU: always on, L 8 pulls
+runb up with 1 to 1.9 uA.} -560 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 -400 0 0 {name=MRI0 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -300 0 0 {name=MRI1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N -320 -400 -320 -350 {lab=runb}
