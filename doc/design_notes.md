@@ -31,6 +31,24 @@ bench uses Gear integration.
 supply, and L = 4 brought it to 1.3%. The core NMOS at W/L 10/2 drifted -10 to +11% over
 temperature, and 60/4 in weak inversion brought it to -8 to +9%.
 
+**Start-up held off by its own latch.** The first start-up armed a latch while en was low
+and set it once the core passed 2 to 4 uA, after which only leakage held runb low and
+nothing could fire the kick again. Released at full supply with the core off and the latch
+set, the reference stayed at 0.2 nA for the whole 80 us of the startup bench's third case
+(`signoff sim signoff/touchrx.toml startup --corner tt --at ramp=1u` on the ref.sch of
+c9ecbe9, extracted core), so a core that collapsed after start-up stayed dead until en was
+toggled. The latch is gone: MHU now has its gate on vss and always pulls runb up with 1 to
+1.9 uA, and MND pulls it down whenever the core runs, so the kick follows the core current
+with en high. MRU, which set the latch while en was low, went with it. From the same forced
+state the reference now settles in 0.73 us at tt, 1.0 us at ss and 0.62 us at ff (f098fce,
+same command at each corner), the ramp and en cases are unchanged within 0.03 us, and the
+bias bench reads the same error and drift. The pull-up adds 1.4 uA to the reference's
+supply current at tt (refdc).
+
+**Bench conditional read with the wrong sign.** In the startup deck a source level written
+as `{case == 2 ? -vdd : 0}` came out as +vdd, so en sat at twice the supply in the en case.
+The deck now writes such levels as products, for example `{-vdd * (startup_case == 2)}`.
+
 ## Conveyor pair (core)
 
 **Z gains of 1.08 and 1.135.** Channel-length modulation of the lvt PMOS mirrors between
