@@ -35,8 +35,8 @@ temperature, and 60/4 in weak inversion brought it to -8 to +9%.
 and set it once the core passed 2 to 4 uA, after which only leakage held runb low and
 nothing could fire the kick again. Released at full supply with the core off and the latch
 set, the reference stayed at 0.2 nA for the whole 80 us of the startup bench's third case
-(`signoff sim signoff/touchrx.toml startup --corner tt --at ramp=1u` on the ref.sch of
-c9ecbe9, extracted core), so a core that collapsed after start-up stayed dead until en was
+(`signoff sim signoff/touchrx.toml startup --corner tt --at ramp=1u`, the bench of f098fce
+on the ref.sch of c9ecbe9, extracted core), so a core that collapsed after start-up stayed dead until en was
 toggled. The latch is gone: MHU now has its gate on vss and always pulls runb up with 1 to
 1.9 uA, and MND pulls it down whenever the core runs, so the kick follows the core current
 with en high. MRU, which set the latch while en was low, went with it. From the same forced
