@@ -41,16 +41,19 @@ op
 let ibias_op = -1e6 * i(vmon)
 set ibias_op_value = $&ibias_op
 
+* The operating point sees en at its dc level, high. vref settles in about 0.8 ms, so the
+* divider ratios are read here and not from the transient.
+let vref_ratio = v(vref) / v(vdd)
+let vcm_ratio = v(vcm) / v(vdd)
+set vref_ratio_value = $&vref_ratio
+set vcm_ratio_value = $&vcm_ratio
+
 tran 10n 94u 0 20n
 
 * code 7 after start-up
 meas tran mon7 avg i(vmon) from=15u to=19u
 
-* the divider filters settle in about 20 us, so the ratios are read late
 meas tran supply7 avg i(vsupply) from=50.5u to=51.9u
-meas tran vdd7 avg v(vdd) from=60u to=80u
-meas tran vref7 avg v(vref) from=60u to=80u
-meas tran vcm7 avg v(vcm) from=60u to=80u
 
 * codes 0 to 15, each from 2.5 us to 3.9 us after its change
 meas tran code0 avg i(vmon) from=22.5u to=23.9u
@@ -98,8 +101,8 @@ let ibias_ua = -1e6 * mon7
 let op_error_pct = 100 * abs($ibias_op_value - ibias_ua) / ibias_ua
 let ibias_min_ua = -1e6 * code0
 let ibias_max_ua = -1e6 * code15
-let vref_ratio = vref7 / vdd7
-let vcm_ratio = vcm7 / vdd7
+let vref_ratio = $vref_ratio_value
+let vcm_ratio = $vcm_ratio_value
 let ref_supply_ua = -1e6 * supply7
 let off_na = abs(1e9 * monoff)
 

@@ -12,7 +12,7 @@ cela mida rxa 53p
 xelb txb rxb electrode
 
 .control
-save outp outn txa mida
+save outp outn txa mida xdut.vref
 set worst_psr = 1000
 set worst_current = 0
 foreach freq 100k 1000k 1600k
@@ -22,6 +22,8 @@ foreach freq 100k 1000k 1600k
   ac lin 1 $freq $freq
   let vsupply_out = mag(v(outp) - v(outn))
   set vsupply_out = $&vsupply_out
+  let vref_ripple = mag(v(xdut.vref)) * 1e3
+  echo "vref_{$freq}_mv_per_v = $&vref_ripple"
 
   * transimpedance at the same frequency, electrode A driven
   alter @vsupply[acmag] = 0

@@ -326,14 +326,15 @@ C {lab_pin.sym} 960 -130 0 1 {name=l131 lab=vss}
 T {one copy of MCR over MBR per output} 860 -100 0 0 0.2 0.2 {}
 
 T {Dividers} -700 -40 0 0 0.4 0.4 {}
-T {50 equal units of 13.6 kohm: 21 above vref, 14 between, 15 below vcm. Equal units keep the
-ratios exact whatever the end resistance. The chain draws 2.6 uA.} -700 0 0 0 0.2 0.2 {}
+T {50 equal units of 13.6 kohm: 21 above vdiv, 14 between, 15 below vcm. Equal units keep the
+ratios exact whatever the end resistance. The chain draws 2.6 uA. vref is vdiv through a
+second RC section, because with one conveyor off the supply reaches the output through y.} -700 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -640 140 0 0 {name=RDU[20:0] W=0.35 L=12.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -640 110 0 1 {name=l132 lab=vdd,du[19:0]}
-C {lab_pin.sym} -640 170 0 1 {name=l133 lab=du[19:0],vref}
+C {lab_pin.sym} -640 170 0 1 {name=l133 lab=du[19:0],vdiv}
 C {lab_pin.sym} -660 140 0 0 {name=l134 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -440 140 0 0 {name=RDM[13:0] W=0.35 L=12.7 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -440 110 0 1 {name=l135 lab=vref,dm[12:0]}
+C {lab_pin.sym} -440 110 0 1 {name=l135 lab=vdiv,dm[12:0]}
 C {lab_pin.sym} -440 170 0 1 {name=l136 lab=dm[12:0],vcm}
 C {lab_pin.sym} -460 140 0 0 {name=l137 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -240 140 0 0 {name=RDL[14:0] W=0.35 L=12.7 model=res_high_po spiceprefix=X mult=1}
@@ -347,11 +348,90 @@ C {lab_pin.sym} -40 140 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} -40 170 0 1 {name=l144 lab=vss}
 T {Ron far below one unit} -100 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 140 0 0 {name=CREF[7:0] W=24.92 L=24.92 MF=1 spiceprefix=X model=cap_mim_m3_1}
-C {lab_pin.sym} 160 110 0 1 {name=l145 lab=vref}
+C {lab_pin.sym} 160 110 0 1 {name=l145 lab=vdiv}
 C {lab_pin.sym} 160 170 0 1 {name=l146 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 340 140 0 0 {name=CCM[7:0] W=24.92 L=24.92 MF=1 spiceprefix=X model=cap_mim_m3_1}
 C {lab_pin.sym} 340 110 0 1 {name=l147 lab=vcm}
 C {lab_pin.sym} 340 170 0 1 {name=l148 lab=vss}
 T {10 pF each as eight units, because the MIM
-generator stops at 30 um a side. vref settles
-in about 20 us through 166 kohm.} 120 190 0 0 0.2 0.2 {}
+generator stops at 30 um a side. vdiv and vcm
+settle in about 20 us through 166 kohm.} 120 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 560 140 0 0 {name=RF[39:0] W=0.35 L=150 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 560 110 0 1 {name=l149 lab=vdiv,fr[38:0]}
+C {lab_pin.sym} 560 170 0 1 {name=l150 lab=fr[38:0],vref}
+C {lab_pin.sym} 540 140 0 0 {name=l151 lab=vss}
+T {40 units of 140 kohm,
+5.6 Mohm for a pole
+near 1 kHz. No DC
+current flows, so
+vref keeps the ratio.} 600 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 140 0 0 {name=CF[15:0] W=30 L=30 MF=1 spiceprefix=X model=cap_mim_m3_1}
+C {lab_pin.sym} 760 110 0 1 {name=l152 lab=vref}
+C {lab_pin.sym} 760 170 0 1 {name=l153 lab=vss}
+T {29 pF as sixteen 30 um units,
+which with 5.6 Mohm keeps the two
+areas near equal, the least in all.
+Alone it would settle in 0.8 ms.} 720 190 0 0 0.2 0.2 {}
+
+T {vref bypass at start-up} 920 -40 0 0 0.4 0.4 {}
+T {MBP shorts RF while the timer runs, so vref reaches the divider level within the
+timer after en or a supply ramp and then keeps the 1 kHz pole. MTC charges CT with
+about 9 nA once the core runs, and MTR empties it while en is low. The timer ends
+0.14 ms after en at tt (0.08 ms at ff, 0.24 ms at ss).} 920 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 140 0 0 {name=MBP L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 940 140 0 0 {name=l154 lab=bypn}
+C {lab_pin.sym} 980 110 0 1 {name=l155 lab=vref}
+C {lab_pin.sym} 980 140 0 1 {name=l156 lab=vdd}
+C {lab_pin.sym} 980 170 0 1 {name=l157 lab=vdiv}
+T {lvt with 1 V of gate drive at ss,
+about 12 kohm against 166 kohm} 920 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1160 100 0 0 {name=MTC[2:0] L=8 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1140 100 0 0 {name=l158 lab=pg}
+C {lab_pin.sym} 1180 70 0 1 {name=l159 lab=vdd,tc1,tc0}
+C {lab_pin.sym} 1180 100 0 1 {name=l160 lab=vdd}
+C {lab_pin.sym} 1180 130 0 1 {name=l178 lab=tc1,tc0,tmr}
+N 1180 150 1180 170 {lab=tmr}
+N 1180 150 1240 150 {lab=tmr}
+C {lab_pin.sym} 1240 150 0 1 {name=l161 lab=tmr}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 200 0 0 {name=MTR L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 200 0 0 {name=l162 lab=enb}
+C {lab_pin.sym} 1180 200 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 1180 230 0 1 {name=l164 lab=vss}
+T {MTC: three 0.42/8 in series beside
+the 2/4 core fingers, about 9 nA.
+MTR: minimum} 1100 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 180 0 0 {name=CT W=26 L=26 MF=1 spiceprefix=X model=cap_mim_m3_1}
+C {lab_pin.sym} 1300 150 0 1 {name=l165 lab=tmr}
+C {lab_pin.sym} 1300 210 0 1 {name=l166 lab=vss}
+T {1.35 pF, the threshold
+in 0.14 ms at tt} 1260 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 100 0 0 {name=MTI0 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 200 0 0 {name=MTI1 L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1440 100 1440 150 {lab=tmr}
+N 1440 150 1440 200 {lab=tmr}
+N 1400 150 1440 150 {lab=tmr}
+N 1480 130 1480 150 {lab=tmri}
+N 1480 150 1480 170 {lab=tmri}
+N 1480 150 1540 150 {lab=tmri}
+C {lab_pin.sym} 1400 150 0 0 {name=l167 lab=tmr}
+C {lab_pin.sym} 1480 70 0 1 {name=l168 lab=vdd}
+C {lab_pin.sym} 1480 100 0 1 {name=l169 lab=vdd}
+C {lab_pin.sym} 1480 200 0 1 {name=l170 lab=vss}
+C {lab_pin.sym} 1480 230 0 1 {name=l171 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 100 0 0 {name=MTJ0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MTJ1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1580 100 1580 150 {lab=tmri}
+N 1580 150 1580 200 {lab=tmri}
+N 1540 150 1580 150 {lab=tmri}
+N 1620 130 1620 150 {lab=bypn}
+N 1620 150 1620 170 {lab=bypn}
+N 1620 150 1680 150 {lab=bypn}
+C {lab_pin.sym} 1680 150 0 1 {name=l172 lab=bypn}
+C {lab_pin.sym} 1540 150 0 1 {name=l177 lab=tmri}
+C {lab_pin.sym} 1620 70 0 1 {name=l173 lab=vdd}
+C {lab_pin.sym} 1620 100 0 1 {name=l174 lab=vdd}
+C {lab_pin.sym} 1620 200 0 1 {name=l175 lab=vss}
+C {lab_pin.sym} 1620 230 0 1 {name=l176 lab=vss}
+T {L 2 keeps the current of the slow
+crossing near 10 uA. Second: static
+logic, minimum} 1420 260 0 0 0.2 0.2 {}
