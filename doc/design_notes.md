@@ -45,6 +45,40 @@ same command at each corner), the ramp and en cases are unchanged within 0.03 us
 bias bench reads the same error and drift. The pull-up adds 1.4 uA to the reference's
 supply current at tt (refdc).
 
+**Second vref section against start-up.** vref now passes through a second section of
+5.6 Mohm (40 units of W 0.35, L 150) into 29 pF (16 MIM units of 30 um), a pole near
+1 kHz, for the supply path with one conveyor off. Its time constant of 0.16 ms left vref
+far from the divider after en (which starts it at vdd) and after a supply ramp, so X could
+not follow it and the startup bench read 93 to 109 mV of X against vref at every corner,
+against at most 10 mV. A PMOS (MBP) now shorts the resistor while a timer runs: a 9 nA
+copy of the core current charges 1.35 pF, emptied while en is low, and two inverters
+release the short 0.14 ms after en at tt (0.08 ms at ff, 0.24 ms at ss), when vref is within
+0.1 mV of the divider. With it every startup row holds again: X within 4.0 mV of vref and
+the common mode within 5.4 mV, worst at ff (4aa3341, `signoff sim signoff/touchrx.toml
+startup --corner ff`, extracted core). The refdc bench read the ratios from a transient
+that now ends long before vref settles, so it reads them from its operating point, where en
+sits at its dc level, high. vref over vdd stays 0.58014 at tt.
+
+The ripple on vref per volt of supply (supply bench, extracted core, 4aa3341 against
+be1ec7d):
+
+| Corner | 0.1 MHz | 1 MHz | 1.6 MHz |
+|---|---|---|---|
+| tt, one section | 343 mV | 54.1 mV | 34.2 mV |
+| tt, two sections | 2.26 mV | 1.05 mV | 1.06 mV |
+| ss, one section | 305 mV | 44.8 mV | 28.3 mV |
+| ss, two sections | 1.48 mV | 0.94 mV | 0.94 mV |
+| ff, one section | 386 mV | 66.5 mV | 42.3 mV |
+| ff, two sections | 3.45 mV | 1.18 mV | 1.20 mV |
+
+Above 0.3 MHz the second section no longer sets the ripple. About 30 fF from the conveyors'
+Y input pair to nodes that move with vdd couple the rest in, so a larger capacitor would buy
+little. Note also that X itself carries 14 mV per volt of supply from 1 kHz to 2 MHz with
+vref and the bias currents on a clean supply (schematic core at ff), and 17.7 mV at 1 MHz on
+the extracted core, from the conveyor's follower. That is 15 times the filtered vref and
+sets the supply rejection with one conveyor off, about 35 dB, until the conveyor's own
+rejection improves.
+
 **Bench conditional read with the wrong sign.** In the startup deck a source level written
 as `{case == 2 ? -vdd : 0}` came out as +vdd, so en sat at twice the supply in the en case.
 The deck now writes such levels as products, for example `{-vdd * (startup_case == 2)}`.
