@@ -1,18 +1,23 @@
-touchrx zt: differential output over electrode A current, TX B quiet
+touchrx zt: differential output over the driven electrode's current, the other TX quiet
 .include benches/include/channel.spice
 .include benches/include/powered.spice
 .include benches/include/bias.spice
 
-vtxa txa 0 dc 0 ac 1
-vsense txa txa_sense 0
-vtxb txb 0 0
+* TX A is driven, or TX B when sense_a is off
+vtxa txa 0 dc 0 ac {codebit(sense_code, 0)}
+vsensea txa txa_sense 0
+vtxb txb 0 dc 0 ac {1 - codebit(sense_code, 0)}
+vsenseb txb txb_sense 0
 xela txa_sense rxa electrode
-xelb txb rxb electrode
+xelb txb_sense rxb electrode
 
 .control
-save outp outn vsense#branch
+let drive_a = @vtxa[acmag]
+set drive_a = "$&drive_a"
+save outp outn vsensea#branch vsenseb#branch
 ac dec 100 10k 100Meg
-let zt = mag((v(outp) - v(outn)) / i(vsense))
+let drive_a = $drive_a
+let zt = mag((v(outp) - v(outn)) / (i(vsensea) * drive_a + i(vsenseb) * (1 - drive_a)))
 wrdata zt.txt zt
 meas ac zt_min_ohm min zt from=50k to=1.65Meg
 meas ac zt_max_ohm max zt from=50k to=1.65Meg
