@@ -31,6 +31,31 @@ bench uses Gear integration.
 supply, and L = 4 brought it to 1.3%. The core NMOS at W/L 10/2 drifted -10 to +11% over
 temperature, and 60/4 in weak inversion brought it to -8 to +9%.
 
+**Bias search in every channel bench.** A bench at bias code 7 measured a part that never
+ships, 23% under-biased at ss and a third over at ff. benches/include/bias.spice now holds
+the production search as a control block, which ngspice runs ahead of the deck's own. It
+sets vdd to 1.8 V with alterparam and a reset, so the supply, en and every pin level follow,
+sets 27 C, and binary-searches bias_trim on the monitor current with four operating points,
+the same steps as trim/search.py. The code above the last one under 10 uA is always the last
+trial that failed, so the nearer of the two needs no fifth point. A second alterparam and
+reset then put the deck back at its own corner with bias_code at the chosen code, and the
+deck's own block measures as before. Decks whose supply or en are waveforms give their
+sources dc levels (supply up, en high), which an operating point uses and a transient does
+not. On 12 runs (tt, ss and ff, each nominal and 3 mismatch samples) the deck picked the code
+that `python3 -m trim bias` picked on the same sample: 7, 7, 8, 7 at tt, 11, 11, 12, 11 at ss
+and 3, 3, 3, 2 at ff (`signoff sim signoff/touchrx.toml zt --samples 3` and the same for
+bias, c9ecbe9, extracted core). The search adds 3.7 s to a run at tt (the zt deck alone
+under ngspice, 5.9 s against 2.2 s), nearly all of it in the four operating points, because
+each starts from nothing and goes through gmin stepping. A deck cannot seed them the way the
+trim session does: nodesets need the first solution, and only a reload could carry it.
+The loops bench runs the search in its first deck and passes the code to the second, and the
+model bench runs it in a deck of its own and fits the blocks at that code.
+
+**Noise deck read the wrong plot.** With the search ahead of it the noise deck failed on
+`setplot noise1`: ngspice numbers plots in one sequence, so the noise plot came after the
+search's operating points. The deck now reads the spectrum from the current plot, which
+noise leaves there.
+
 **Start-up held off by its own latch.** The first start-up armed a latch while en was low
 and set it once the core passed 2 to 4 uA, after which only leakage held runb low and
 nothing could fire the kick again. Released at full supply with the core off and the latch
