@@ -27,7 +27,11 @@ the channel covers the sidebands.
 
 The reference (ref) is a constant-gm beta multiplier with a start-up circuit and a 4-bit
 trim. It gives the bias currents of the other blocks, vref for the Y inputs of both
-conveyors and vcm for the TIA output common mode. The core holds both conveyors, their Z
+conveyors and vcm for the TIA output common mode. The start-up kicks the core whenever en
+is high and the core current is low, so the reference also restarts by itself if its core
+ever collapses. vref comes from the divider through a second RC section with its pole near
+1 kHz, which a start-up timer bypasses for about 0.14 ms after en (0.24 ms at ss), so vref
+is at its level once the timer ends. The core holds both conveyors, their Z
 mirrors and the balance array, a 5-bit trim of the Z-mirror gain of conveyor B that
 matches it to conveyor A. The TIA has its feedback network, a common-mode feedback loop and
 a second-order high-pass DC servo. The buffer is a pair of pfet_01v8_lvt source followers.
@@ -81,7 +85,9 @@ In the testbenches the digital pins are driven through 1 kohm, and ibias_mon is 
 
 Both trims are set once in production, at 27 C and 1.8 V, and the codes are kept at every
 supply and temperature. The procedure is in trim/search.py, and trim/__main__.py runs it
-on the simulated channel in the bias and reject testbenches.
+on the simulated channel in the bias and reject testbenches. Every other channel testbench
+runs step 2 first on its own sample (benches/include/bias.spice in the decks) and measures
+at that bias_trim code.
 
 1. Power the channel with en at 1, settle at 0, bal_trim at code 16, and ibias_mon held
    at 0.9 V.
