@@ -8,7 +8,9 @@ vtxb txb 0 0
 xela txa rxa electrode
 xelb txb rxb electrode
 
-* settle stays low through both changes, so the servo absorbs whatever a change leaves
+* settle stays low through both changes, so the servo absorbs whatever a change leaves.
+* Its envelope decays with 2Q/w0, 12 us at ss (f0 near 19 kHz, Q 0.73), and the row allows
+* five of those for the outputs to come back within 1%.
 
 .control
 * sense_b through its 1 kohm: 1 until 5 us, 0 until 125 us, then 1 again, 1 ns edges
