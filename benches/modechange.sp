@@ -9,7 +9,7 @@ xela txa rxa electrode
 xelb txb rxb electrode
 
 * settle stays low through both changes, so the servo absorbs whatever a change leaves.
-* Its envelope decays with 2Q/w0, 12 us at ss (f0 near 19 kHz, Q 0.73), and the row allows
+* Its envelope decays with 2Q/w0, 14 us at ss (f0 near 17 kHz, Q 0.73), and the row allows
 * five of those for the outputs to come back within 1%.
 
 .control
