@@ -1,5 +1,6 @@
 touchrx supply: 1 V AC on the supply with every pin held at a fixed level, as a register on another supply holds it
 .include benches/include/channel.spice
+.include benches/include/bias.spice
 
 vsupply supply 0 dc {vdd} ac 1
 ven en_drive 0 {vdd}
@@ -11,7 +12,7 @@ cela mida rxa 53p
 xelb txb rxb electrode
 
 .control
-save outp outn txa mida
+save outp outn txa mida xdut.vref
 set worst_psr = 1000
 set worst_current = 0
 foreach freq 100k 1000k 1600k
@@ -21,6 +22,8 @@ foreach freq 100k 1000k 1600k
   ac lin 1 $freq $freq
   let vsupply_out = mag(v(outp) - v(outn))
   set vsupply_out = $&vsupply_out
+  let vref_ripple = mag(v(xdut.vref)) * 1e3
+  echo "vref_{$freq}_mv_per_v = $&vref_ripple"
 
   * transimpedance at the same frequency, electrode A driven
   alter @vsupply[acmag] = 0

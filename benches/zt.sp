@@ -1,20 +1,26 @@
-touchrx zt: differential output over electrode A current, TX B quiet
+touchrx zt: differential output over the driven electrode's current, the other TX quiet
 .include benches/include/channel.spice
 .include benches/include/powered.spice
+.include benches/include/bias.spice
 
-vtxa txa 0 dc 0 ac 1
-vsense txa txa_sense 0
-vtxb txb 0 0
+* TX A is driven, or TX B when sense_a is off
+vtxa txa 0 dc 0 ac {codebit(sense_code, 0)}
+vsensea txa txa_sense 0
+vtxb txb 0 dc 0 ac {1 - codebit(sense_code, 0)}
+vsenseb txb txb_sense 0
 xela txa_sense rxa electrode
-xelb txb rxb electrode
+xelb txb_sense rxb electrode
 
 .csparam zt_gain_code = {gain_code}
 
 .control
 set code = $&zt_gain_code
-save outp outn vsense#branch
+let drive_a = @vtxa[acmag]
+set drive_a = "$&drive_a"
+save outp outn vsensea#branch vsenseb#branch
 ac dec 100 10k 100Meg
-let zt = mag((v(outp) - v(outn)) / i(vsense))
+let drive_a = $drive_a
+let zt = mag((v(outp) - v(outn)) / (i(vsensea) * drive_a + i(vsenseb) * (1 - drive_a)))
 wrdata zt.txt zt
 meas ac zt_min_ohm min zt from=50k to=1.65Meg
 meas ac zt_max_ohm max zt from=50k to=1.65Meg
@@ -33,7 +39,7 @@ if $code > 0
   alterparam gain_code = 0
   reset
   ac dec 100 10k 100Meg
-  let zt0 = mag((v(outp) - v(outn)) / i(vsense))
+  let zt0 = mag((v(outp) - v(outn)) / (i(vsensea) * drive_a + i(vsenseb) * (1 - drive_a)))
   meas ac zt0_min_ohm min zt0 from=50k to=1.65Meg
   let ratio_error = abs($zt_coded / (2 ^ $code * zt0_min_ohm) - 1) * 100
   echo "zt0_min_ohm = $&zt0_min_ohm"

@@ -31,6 +31,83 @@ bench uses Gear integration.
 supply, and L = 4 brought it to 1.3%. The core NMOS at W/L 10/2 drifted -10 to +11% over
 temperature, and 60/4 in weak inversion brought it to -8 to +9%.
 
+**Bias search in every channel bench.** A bench at bias code 7 measured a part that never
+ships, 23% under-biased at ss and a third over at ff. benches/include/bias.spice now holds
+the production search as a control block, which ngspice runs ahead of the deck's own. It
+sets vdd to 1.8 V with alterparam and a reset, so the supply, en and every pin level follow,
+sets 27 C, and binary-searches bias_trim on the monitor current with four operating points,
+the same steps as trim/search.py. The code above the last one under 10 uA is always the last
+trial that failed, so the nearer of the two needs no fifth point. A second alterparam and
+reset then put the deck back at its own corner with bias_code at the chosen code, and the
+deck's own block measures as before. Decks whose supply or en are waveforms give their
+sources dc levels (supply up, en high), which an operating point uses and a transient does
+not. On 12 runs (tt, ss and ff, each nominal and 3 mismatch samples) the deck picked the code
+that `python3 -m trim bias` picked on the same sample: 7, 7, 8, 7 at tt, 11, 11, 12, 11 at ss
+and 3, 3, 3, 2 at ff (`signoff sim signoff/touchrx.toml zt --samples 3` and the same for
+bias, c9ecbe9, extracted core). The search adds 3.7 s to a run at tt (the zt deck alone
+under ngspice, 5.9 s against 2.2 s), nearly all of it in the four operating points, because
+each starts from nothing and goes through gmin stepping. A deck cannot seed them the way the
+trim session does: nodesets need the first solution, and only a reload could carry it.
+The loops bench runs the search in its first deck and passes the code to the second, and the
+model bench runs it in a deck of its own and fits the blocks at that code.
+
+**Noise deck read the wrong plot.** With the search ahead of it the noise deck failed on
+`setplot noise1`: ngspice numbers plots in one sequence, so the noise plot came after the
+search's operating points. The deck now reads the spectrum from the current plot, which
+noise leaves there.
+
+**Start-up held off by its own latch.** The first start-up armed a latch while en was low
+and set it once the core passed 2 to 4 uA, after which only leakage held runb low and
+nothing could fire the kick again. Released at full supply with the core off and the latch
+set, the reference stayed at 0.2 nA for the whole 80 us of the startup bench's third case
+(`signoff sim signoff/touchrx.toml startup --corner tt --at ramp=1u`, the bench of f098fce
+on the ref.sch of c9ecbe9, extracted core), so a core that collapsed after start-up stayed dead until en was
+toggled. The latch is gone: MHU now has its gate on vss and always pulls runb up with 1 to
+1.9 uA, and MND pulls it down whenever the core runs, so the kick follows the core current
+with en high. MRU, which set the latch while en was low, went with it. From the same forced
+state the reference now settles in 0.73 us at tt, 1.0 us at ss and 0.62 us at ff (f098fce,
+same command at each corner), the ramp and en cases are unchanged within 0.03 us, and the
+bias bench reads the same error and drift. The pull-up adds 1.4 uA to the reference's
+supply current at tt (refdc).
+
+**Second vref section against start-up.** vref now passes through a second section of
+5.6 Mohm (40 units of W 0.35, L 150) into 29 pF (16 MIM units of 30 um), a pole near
+1 kHz, for the supply path with one conveyor off. Its time constant of 0.16 ms left vref
+far from the divider after en (which starts it at vdd) and after a supply ramp, so X could
+not follow it and the startup bench read 93 to 109 mV of X against vref at every corner,
+against at most 10 mV. A PMOS (MBP) now shorts the resistor while a timer runs: a 9 nA
+copy of the core current charges 1.35 pF, emptied while en is low, and two inverters
+release the short 0.14 ms after en at tt (0.08 ms at ff, 0.24 ms at ss), when vref is within
+0.1 mV of the divider. With it every startup row holds again: X within 4.0 mV of vref and
+the common mode within 5.4 mV, worst at ff (4aa3341, `signoff sim signoff/touchrx.toml
+startup --corner ff`, extracted core). The refdc bench read the ratios from a transient
+that now ends long before vref settles, so it reads them from its operating point, where en
+sits at its dc level, high. vref over vdd stays 0.58014 at tt.
+
+The ripple on vref per volt of supply (supply bench, extracted core, 4aa3341 against
+be1ec7d):
+
+| Corner | 0.1 MHz | 1 MHz | 1.6 MHz |
+|---|---|---|---|
+| tt, one section | 343 mV | 54.1 mV | 34.2 mV |
+| tt, two sections | 2.26 mV | 1.05 mV | 1.06 mV |
+| ss, one section | 305 mV | 44.8 mV | 28.3 mV |
+| ss, two sections | 1.48 mV | 0.94 mV | 0.94 mV |
+| ff, one section | 386 mV | 66.5 mV | 42.3 mV |
+| ff, two sections | 3.45 mV | 1.18 mV | 1.20 mV |
+
+Above 0.3 MHz the second section no longer sets the ripple. About 30 fF from the conveyors'
+Y input pair to nodes that move with vdd couple the rest in, so a larger capacitor would buy
+little. Note also that X itself carries 14 mV per volt of supply from 1 kHz to 2 MHz with
+vref and the bias currents on a clean supply (schematic core at ff), and 17.7 mV at 1 MHz on
+the extracted core, from the conveyor's follower. That is 15 times the filtered vref and
+sets the supply rejection with one conveyor off, about 35 dB, until the conveyor's own
+rejection improves.
+
+**Bench conditional read with the wrong sign.** In the startup deck a source level written
+as `{case == 2 ? -vdd : 0}` came out as +vdd, so en sat at twice the supply in the en case.
+The deck now writes such levels as products, for example `{-vdd * (startup_case == 2)}`.
+
 ## Conveyor pair (core)
 
 **Z gains of 1.08 and 1.135.** Channel-length modulation of the lvt PMOS mirrors between
