@@ -44,8 +44,9 @@ sources dc levels (supply up, en high), which an operating point uses and a tran
 not. On 12 runs (tt, ss and ff, each nominal and 3 mismatch samples) the deck picked the code
 that `python3 -m trim bias` picked on the same sample: 7, 7, 8, 7 at tt, 11, 11, 12, 11 at ss
 and 3, 3, 3, 2 at ff (`signoff sim signoff/touchrx.toml zt --samples 3` and the same for
-bias, c9ecbe9, extracted core). The search adds 3.7 s to a run at tt (the zt deck alone
-under ngspice, 5.9 s against 2.2 s), nearly all of it in the four operating points, because
+bias, c9ecbe9, extracted core). The search adds 3.7 s to a run at tt and 4.1 s at ss (the
+zt deck alone under ngspice, 5.9 s against 2.2 s and 6.3 s against 2.2 s, with the same
+figures), nearly all of it in the four operating points, because
 each starts from nothing and goes through gmin stepping. A deck cannot seed them the way the
 trim session does: nodesets need the first solution, and only a reload could carry it.
 The loops bench runs the search in its first deck and passes the code to the second, and the
