@@ -6,17 +6,19 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 xref vdd 0 en bt0 bt1 bt2 bt3 mon ib_core ib_tia ib_buf vref vcm ref
 xcore vdd 0 rxa rxb y ib_core bl0 bl1 bl2 bl3 bl4 zp zn core
-xtia vdd 0 zp zn tiap tian vcm ib_tia settle tia
+xtia vdd 0 zp zn tiap tian vcm ib_tia settle g0 g1 tia
 xbuf vdd 0 tiap tian outp outn ib_buf buf
 vy vref y dc 0 ac 1
 vmon mon 0 0.9
 xsamplep outp 0 sampler
 xsamplen outn 0 sampler
 
-* static pins at nominal codes: bias 7, balance 16, en high, settle low
+* static pins at nominal codes: bias 7, balance 16, gain 0, en high, settle low
 ren en_level en 1k
 ven en_level 0 {vdd}
 rsettle settle 0 1k
+rg0 g0 0 1k
+rg1 g1 0 1k
 rbt0 bt0 vdd 1k
 rbt1 bt1 vdd 1k
 rbt2 bt2 vdd 1k

@@ -195,6 +195,13 @@ bandwidth at ss from 5.19 to 5.29 MHz. The differential loop's phase margin fell
 to 81.2 degrees at tt and from 82.9 to 78.4 degrees at ff. This was not traced further, and
 the likely cause is the capacitance that the sixteen switches add at inp and inn.
 
+**A bench that wires the leaves itself.** The first `signoff run signoff/touchrx.toml -j 2`
+with the gain pins (commit 6423b43) met 36 of its 37 items and gave no value for
+x_stability at any corner, because the xfollow bench instantiates the four leaf cells
+itself and still gave the TIA nine ports. It now holds g0 and g1 low through 1 kohm, and the
+row gives -0.0048 dB at worst (ss, panel 1) against at most 1 dB (`signoff sim
+signoff/touchrx.toml xfollow --corner ss -j 2`, extracted core), as before.
+
 **Sheet netlisted with status 10.** With the branch switches drawn and their decoded gates
 not yet driven, xschem wrote the netlist but exited with status 10, so make stopped. It
 exits 0 once every gate net has its driver.
