@@ -200,7 +200,9 @@ with the gain pins (commit 6423b43) met 36 of its 37 items and gave no value for
 x_stability at any corner, because the xfollow bench instantiates the four leaf cells
 itself and still gave the TIA nine ports. It now holds g0 and g1 low through 1 kohm, and the
 row gives -0.0048 dB at worst (ss, panel 1) against at most 1 dB (`signoff sim
-signoff/touchrx.toml xfollow --corner ss -j 2`, extracted core), as before.
+signoff/touchrx.toml xfollow --corner ss -j 2` at commit 2320af2, extracted core), as before.
+Every other row of that run held, the gain rows among them with the figures of the table
+above, and `signoff run signoff/crossings.toml -j 2` passes at commit 2320af2.
 
 **Sheet netlisted with status 10.** With the branch switches drawn and their decoded gates
 not yet driven, xschem wrote the netlist but exited with status 10, so make stopped. It
