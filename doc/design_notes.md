@@ -342,7 +342,7 @@ row says extracted.
 | Balance range -4% to +3.75% in 0.25% steps | -3.68% to +3.67% at tt, -3.12% to +3.09% at ss, -4.17% to +4.22% at ff; steps 0.223 to 0.253% at tt (extracted) | The mirror inputs now equal their copies and the units add to them, so the units are a smaller share of the input than in the first cut, and their share follows the narrow-width effect over the corners. The range at ss still covers 4 sigma of the measured untrimmed mismatch |
 | Bias trim -28% to +30% in 3.9% steps | -27.2% to +30.9%, steps 3.85 to 3.89% of the code-7 current at tt | Unit fingers of the kit's device, whose current per finger depends on nf |
 | Reference current 90 uA | 32 uA at tt | The divider runs at 2.6 uA and the start-up draws nothing once started |
-| Rf for 5.5 kohm with a buffer gain of 0.9 | Rf 2.91 kohm at W = 2.85 um, buffer gain 0.974 | The bulk-tied followers lose almost nothing, and Rf makes up the 3.6% of Z gain that the balance units take at code 16 (Z gain 0.957 at tt) |
+| Rf for 5.5 kohm with a buffer gain of 0.9 | Rf at gain code 0 is eight 23.7 kohm units at W = 2.85 um in parallel (2.98 kohm at tt), buffer gain 0.974 | The bulk-tied followers lose almost nothing, and Rf makes up the 3.6% of Z gain that the balance units take at code 16 (Z gain 0.957 at tt) |
 | Core current 620 uA | 616 uA at tt | Within the plan's budget |
 | Core about 210 by 215 um | 298 by 281 um (83,600 um2) | Each terminal leaves its device on a metal2 stub to its net's metal3 trunk, and the trunk channels beside the centre arrays take about 24 um a side |
 | Bias mirrors from ib at L = 1.5 | L = 1.25 at twice the width | Headroom of the follower source MPS at fs and cold |
