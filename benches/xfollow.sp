@@ -7,19 +7,21 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 xref vdd 0 en bt0 bt1 bt2 bt3 mon ib_core ib_tia ib_buf vref vcm ref
 xcore vdd 0 rxa rxb y ib_core bl0 bl1 bl2 bl3 bl4 zp zn core
-xtia vdd 0 zp zn tiap tian vcm ib_tia settle tia
+xtia vdd 0 zp zn tiap tian vcm ib_tia settle g0 g1 tia
 xbuf vdd 0 tiap tian outp outn ib_buf buf
 vy vref y dc 0 ac 1
 vmon mon 0 0.9
 xsamplep outp 0 sampler
 xsamplen outn 0 sampler
 
-* static pins: bias_trim from the bias search, balance 16, en high, settle low
+* static pins: bias_trim from the bias search, balance 16, gain 0, en high, settle low
 .param bias_code=7
 .func codebit(code, k) {floor(code / 2**k) - 2 * floor(code / 2**(k + 1))}
 ren en_level en 1k
 ven en_level 0 {vdd}
 rsettle settle 0 1k
+rg0 g0 0 1k
+rg1 g1 0 1k
 vbt0 bt0_drive 0 {vdd * codebit(bias_code, 0)}
 rbt0 bt0_drive bt0 1k
 vbt1 bt1_drive 0 {vdd * codebit(bias_code, 1)}
