@@ -25,7 +25,7 @@ build/netlist/%.spice: xschem/%.sch
 # the drawn core, from the kit's device generators in Magic
 layout: build/layout/core.gds
 
-build/layout/core.gds: layout/core.tcl
+build/layout/core.gds: layout/core.tcl layout/primitives.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "$@: not written"; tail -20 build/layout/magic.log; exit 1; }

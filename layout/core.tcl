@@ -1,5 +1,7 @@
 # touchrx core, drawn with the sky130 device generators
 
+source [file join [file dirname [file normalize [info script]]] primitives.tcl]
+
 set outdir [file normalize build/layout]
 file mkdir $outdir
 foreach old [glob -nocomplain $outdir/*.mag] { file delete $old }
@@ -9,45 +11,6 @@ load core
 box 0 0 0 0
 snap internal
 drc off
-
-# Units and painting
-
-proc u {v} { return [expr {int(round($v * 200.0))}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] \
-        [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc cbox {layer x y hw hh} {
-    rect $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
-}
-
-proc via1 {x y} {
-    cbox metal1 $x $y 0.13 0.19
-    cbox metal2 $x $y 0.19 0.13
-    cbox via1 $x $y 0.13 0.13
-}
-
-proc via2 {x y} {
-    cbox metal2 $x $y 0.23 0.2
-    cbox metal3 $x $y 0.22 0.22
-    cbox via2 $x $y 0.14 0.14
-}
-
-proc via3 {x y} {
-    cbox metal3 $x $y 0.22 0.22
-    cbox metal4 $x $y 0.22 0.22
-    cbox via3 $x $y 0.16 0.16
-}
-
-# li to metal1 and up to metal2
-proc litap {x y} {
-    cbox metal1 $x $y 0.13 0.19
-    cbox mcon $x $y 0.085 0.085
-    via1 $x $y
-}
 
 # Channels and trunks
 #
@@ -210,13 +173,6 @@ proc stack {ch dir x y step devices} {
         if {$iso ne ""} { isolate $x $yc $model $w $l $nf $ch $dir }
     }
     return $y
-}
-
-# Tap strip along x, contacted on li
-proc tapstrip {type x1 x2 y} {
-    rect ${type}diff [expr {$x1 - 1.0}] [expr {$y - 0.085}] [expr {$x2 + 1.0}] [expr {$y + 0.085}]
-    rect ${type}diffcont [expr {$x1 - 0.5}] [expr {$y - 0.085}] [expr {$x2 + 0.5}] [expr {$y + 0.085}]
-    rect locali [expr {$x1 - 1.0}] [expr {$y - 0.085}] [expr {$x2 + 1.0}] [expr {$y + 0.085}]
 }
 
 # Substrate guard ring
