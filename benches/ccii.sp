@@ -20,6 +20,11 @@ Rbit2 bit2 bal2 1k
 Rbit3 bit3 bal3 1k
 Rbit4 bit4 bal4 1k
 
+* both conveyors sensed
+Vsense sense 0 {vdd}
+Rsa sense sa 1k
+Rsb sense sb 1k
+
 * electrodes
 Vtxa txa 0 0 ac 0
 Vtxb txb 0 0 ac 0
@@ -30,7 +35,7 @@ Celb elb xb 53p
 Iinja 0 xa 0 ac 0
 Iinjb 0 xb 0 ac 0
 
-XDUT vdd vss xa xb y ib bal0 bal1 bal2 bal3 bal4 zp zn core
+XDUT vdd vss xa xb y ib bal0 bal1 bal2 bal3 bal4 sa sb zp zn core
 
 .control
 op

@@ -5,7 +5,7 @@ touchrx xfollow: X follower response to an AC source in series between vref and 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
 xref vdd 0 en bt0 bt1 bt2 bt3 mon ib_core ib_tia ib_buf vref vcm ref
-xcore vdd 0 rxa rxb y ib_core bl0 bl1 bl2 bl3 bl4 zp zn core
+xcore vdd 0 rxa rxb y ib_core bl0 bl1 bl2 bl3 bl4 sa sb zp zn core
 xtia vdd 0 zp zn tiap tian vcm ib_tia settle tia
 xbuf vdd 0 tiap tian outp outn ib_buf buf
 vy vref y dc 0 ac 1
@@ -13,7 +13,7 @@ vmon mon 0 0.9
 xsamplep outp 0 sampler
 xsamplen outn 0 sampler
 
-* static pins at nominal codes: bias 7, balance 16, en high, settle low
+* static pins at nominal codes: bias 7, balance 16, both conveyors sensed, en high, settle low
 ren en_level en 1k
 ven en_level 0 {vdd}
 rsettle settle 0 1k
@@ -26,6 +26,8 @@ rbl1 bl1 0 1k
 rbl2 bl2 0 1k
 rbl3 bl3 0 1k
 rbl4 bl4 vdd 1k
+rsa sa vdd 1k
+rsb sb vdd 1k
 
 * networks on quiet sources with panel = 1; with panel = 0 a 1e15 ohm series arm leaves them open
 rela 0 mida {panel == 1 ? 2k : 1e15}

@@ -176,7 +176,9 @@ xelb txbs xb electrode
 * where a DC sweep falls back to gmin stepping at every point
 iforce_a 0 xa pwl(0 0 {lead} {low} {a_end} {high} {b_start} 0)
 iforce_b 0 xb pwl(0 0 {b_start} 0 {b_lead} {low} {b_end} {high})
-xcore vdd 0 xa xb vref ib_core bl0 bl1 bl2 bl3 bl4 zp zn core
+vsense_a sa 0 {{vdd}}
+vsense_b sb 0 {{vdd}}
+xcore vdd 0 xa xb vref ib_core bl0 bl1 bl2 bl3 bl4 sa sb zp zn core
 .control
 save all
 set wr_singlescale

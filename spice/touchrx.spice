@@ -7,8 +7,8 @@
 * reference: bias currents, vref for both Y, vcm for the TIA
 xref vdd vss en bias_trim0 bias_trim1 bias_trim2 bias_trim3 ibias_mon ib_core ib_tia ib_buf vref vcm ref
 
-* conveyor pair with cross-wired Z outputs and the balance array
-xcore vdd vss rxa rxb vref ib_core bal_trim0 bal_trim1 bal_trim2 bal_trim3 bal_trim4 zp zn core
+* conveyor pair with cross-wired Z outputs, the balance array and sense steering
+xcore vdd vss rxa rxb vref ib_core bal_trim0 bal_trim1 bal_trim2 bal_trim3 bal_trim4 sense_a sense_b zp zn core
 
 * high-pass transimpedance stage
 xtia vdd vss zp zn tiap tian vcm ib_tia settle tia
