@@ -84,6 +84,8 @@ proc mosgeo {model w l nf} {
         set yoff -0.155; set goff 0.275; set rtop 0.7
     }
     set p [expr {$l + 0.29}]
+    # minimum-length fingers sit at the S/D contact pitch, except a lone finger
+    if {$nf > 1 && $p < 0.48} { set p 0.48 }
     set half [expr {$nf * $p / 2.0 + 0.145}]
     set top [expr {$yoff + $w / 2.0}]
     set bot [expr {$yoff - $w / 2.0}]
@@ -184,6 +186,7 @@ proc guardring {x1 y1 x2 y2 ch dir} {
         rect psubdiff [expr {$x - 0.085}] [expr {$y1 - 0.085}] [expr {$x + 0.085}] [expr {$y2 + 0.085}]
         rect psubdiffcont [expr {$x - 0.085}] [expr {$y1 + 0.6}] [expr {$x + 0.085}] [expr {$y2 - 0.6}]
         rect locali [expr {$x - 0.085}] [expr {$y1 - 0.085}] [expr {$x + 0.085}] [expr {$y2 + 0.085}]
+        m1strap $x [expr {$y1 + 0.6}] $x [expr {$y2 - 0.6}]
     }
     set xt [expr {$dir > 0 ? $x2 : $x1}]
     set yt [expr {($::yup + $::ydn) / 2.0}]
@@ -413,9 +416,9 @@ proc isolate {x y model w l nf ch dir} {
 
 proc conveyor {side list} {
     if {$side eq "a"} {
-        set map {@ A % _a X xa ZP zp ZN zn}
+        set map {@ A % _a X xa ZP zp ZN zn SNS sa}
     } else {
-        set map {@ B % _b X xb ZP zn ZN zp}
+        set map {@ B % _b X xb ZP zn ZN zp SNS sb}
     }
     string map $map $list
 }
@@ -447,14 +450,28 @@ set shiftn {
     {XMNGD@ nfet_01v8_lvt 1 1.25 1 q2% vdd ql% vss}
 }
 set cascp {
-    {XMPKP@ pfet_01v8_lvt 22 0.5 40 ZP vbp cpp% vdd}
+    {XMPKP@ pfet_01v8_lvt 22 0.5 40 opp% vbp cpp% vdd}
     {XMPKM@ pfet_01v8_lvt 22 0.5 40 q1% vbp cpm% vdd}
     {XMPKD@ pfet_01v8_lvt 22 0.5 40 ql% vbp cpd% vdd}
-    {XMPKI@ pfet_01v8_lvt 22 0.5 40 ZN vbp cpi% vdd}
+    {XMPKI@ pfet_01v8_lvt 22 0.5 40 opm% vbp cpi% vdd}
 }
 set cascn {
-    {XMNKP@ nfet_01v8_lvt 22 0.5 10 ZP vbn cnp% vss}
+    {XMNKP@ nfet_01v8_lvt 22 0.5 10 onp% vbn cnp% vss}
     {XMNKM@ nfet_01v8_lvt 22 0.5 10 ql% vbn cnm% vss}
+}
+
+# Sense steering: on switches into the TIA inputs, dumps to the rails
+set steern {
+    {XMRP@1 nfet_01v8 2.5 0.3 32 opp% sst% ZP vss}
+    {XMRP@0 nfet_01v8 2.5 0.3 32 opm% sst% ZN vss}
+    {XMRN@1 nfet_01v8 2.5 0.3 32 ZP sst% onp% vss}
+    {XMRN@0 nfet_01v8 2.5 0.3 32 ZN sst% onm% vss}
+    {XMDP@1 nfet_01v8 2.5 0.3 2 opp% ssb% vss vss}
+    {XMDP@0 nfet_01v8 2.5 0.3 2 opm% ssb% vss vss}
+}
+set steerp {
+    {XMDN@1 pfet_01v8 2.5 0.3 4 onp% sst% vdd vdd}
+    {XMDN@0 pfet_01v8 2.5 0.3 4 onm% sst% vdd vdd}
 }
 
 # Balance bit drivers
@@ -477,6 +494,13 @@ proc drivers {side type} {
             lappend list [list XMSNN@$k nfet_01v8_lvt 0.42 0.15 1 ng% bb$k% ngt$k% vss]
             lappend list [list XMSND@$k nfet_01v8_lvt 0.42 0.15 1 ngt$k% bt$k% vss vss]
         }
+    }
+    if {$type eq "p"} {
+        lappend list {XMIP3@ pfet_01v8 0.84 0.15 1 ssb% SNS vdd vdd}
+        lappend list {XMIP4@ pfet_01v8 0.84 0.15 1 sst% ssb% vdd vdd}
+    } else {
+        lappend list {XMIN3@ nfet_01v8 0.42 0.15 1 ssb% SNS vss vss}
+        lappend list {XMIN4@ nfet_01v8 0.42 0.15 1 sst% ssb% vss vss}
     }
     conveyor $side $list
 }
@@ -504,7 +528,7 @@ set biasn {
 # Z-mirror units, A and B alternating, the second row the first reversed
 set zorder {a1 b1 a2 b2 a3 b3 a4 b4 a5 b5 a5 b5 a4 b4 a3 b3 a2 b2 a1 b1}
 set zpmos {1 {dn pg} 2 {cpp pg} 3 {cpm pg} 4 {cpd q2} 5 {cpi q2}}
-set znmos {1 {dp ng} 2 {cnp ng} 3 {cnm ng} 4 {q1 q1} 5 {Z q1}}
+set znmos {1 {dp ng} 2 {cnp ng} 3 {cnm ng} 4 {q1 q1} 5 {onm q1}}
 
 # Balance units: checkerboard of A and B, bits 1 to 4 centro-symmetric,
 # each bit 0 paired with its conveyor's dummy (d)
@@ -536,12 +560,7 @@ proc units {order table side} {
     foreach unit $order {
         set conv [string index $unit 0]
         lassign [dict get $table [string index $unit 1]] d g
-        if {$d eq "Z"} {
-            set d [expr {$conv eq "a" ? "zn" : "zp"}]
-        } else {
-            set d ${d}_$conv
-        }
-        lappend row [list $d ${g}_$conv]
+        lappend row [list ${d}_$conv ${g}_$conv]
     }
     lappend row [list $side $side]
 }
@@ -560,12 +579,10 @@ proc colwidth {devices} {
 # Centre channels
 set chA ca
 set chB cb
-set sidenet(zn) a
-set sidenet(zp) b
-set centre {vdd vss ZP ZN vbn vbp}
+set centre {vdd vss vbn vbp}
 foreach c {a b} {
     set nets [conveyor $c $centre]
-    foreach n {dn cpp cpm cpd cpi pg q2 dp cnp cnm q1 ng pl ql va} { lappend nets ${n}_$c }
+    foreach n {dn cpp cpm cpd cpi pg q2 dp cnp cnm q1 onm ng pl ql va} { lappend nets ${n}_$c }
     for {set k 0} {$k < 5} {incr k} { lappend nets pgt${k}_$c ngt${k}_$c }
     set sign [expr {$c eq "a" ? -1 : 1}]
     set edge($c) [channel c$c [expr {$sign * 42.5}] $sign $nets]
@@ -573,12 +590,13 @@ foreach c {a b} {
 
 # Side columns, A outward from the centre, B mirrored, trunks over them
 set ch1 {vdd vss ib nb vbp vbn y X dp% gp% gn% va% ed% et% pl% dn% pg% ng% q2% ql%}
-set ch2 {vdd vss vbp vbn ib nb ZP ZN q1% ql% cpp% cpm% cpd% cpi% cnp% cnm%}
+set ch2 {vdd vss vbp vbn ib nb ZP ZN opp% opm% onp% onm% sst% ssb% q1% ql% cpp% cpm% cpd% cpi% cnp% cnm%}
 # B's balance pins are tracks of their own and A's are its rails, so the pins
 # stay clear of the switched gates, which would otherwise see them on B only
-set ch3 {vdd vss nb pg% ng% pl% ql% q2%}
+set ch3 {vdd vss nb pg% ng% pl% ql% q2% ssb% sst%}
 for {set k 0} {$k < 5} {incr k} { lappend ch3 bb$k% bt$k% pgt$k% ngt$k% }
 for {set k 0} {$k < 5} {incr k} { lappend ch3 PIN$k }
+lappend ch3 SNS
 
 proc sidecolumn {c name nets half inner} {
     set sign [expr {$c eq "a" ? -1 : 1}]
@@ -615,14 +633,21 @@ proc zarray {name model w l rows y step rail gnets dnets tap} {
             set yrow [expr {$ytap - 1.7 - $gate - 0.6 * $ng}]
         }
         lassign [zrow $name$r $model $w $l 0 $yrow $units $rail $gnets $dnets] lo hi x1 x2 ymid
+        set ylow [expr {$step > 0 ? [lindex $taps end] : $lo - 1.3}]
         rect poly [expr {$x1 + 0.8}] [expr {$lo - 0.8}] [expr {$x2 - 0.8}] [expr {$lo - 0.45}]
         rect poly [expr {$x1 + 0.8}] [expr {$ymid + 0.3}] [expr {$x2 - 0.8}] [expr {$ymid + 0.65}]
+        foreach xp [list [expr {$x1 + 1.0}] [expr {$x2 - 1.0}]] {
+            polytie $xp [expr {$lo - 0.625}] $ylow
+            polytie $xp [expr {$ymid + 0.475}] $ymid
+        }
         set ytap [expr {$step > 0 ? $hi + 0.9 : $lo - 1.3}]
         lappend taps $ymid $ytap
+        set nu [llength $units]
+        for {set k 0} {$k < $nu} {incr k} { lappend risers($ymid) [expr {$x1 + 1.0 + (2 * $k + 1) * $p}] }
         incr r
     }
     foreach yt $taps {
-        tapstrip $tap $x1 $x2 $yt
+        tapstrip $tap $x1 $x2 $yt [expr {[info exists risers($yt)] ? $risers($yt) : {}}]
         litap [expr {$x1 - 0.5}] $yt
         hook $::chA $rail [expr {$x1 - 0.5}] $yt
         litap [expr {$x2 + 0.5}] $yt
@@ -682,7 +707,7 @@ set pz [zarray XPZ pfet_01v8_lvt 25 1.25 [list $prow [lreverse $prow]] $yup 1 vd
     {pg_a q2_a vdd q2_b pg_b} {dn_a cpp_a cpm_a cpd_a cpi_a vdd cpi_b cpd_b cpm_b cpp_b dn_b} nsub]
 set top [barray XPB pfet_01v8_lvt 0.5 1.8 $pz 1 vdd pgt dn nsub]
 set nz [zarray XNZ nfet_01v8_lvt 21.25 1.5 [list $nrow [lreverse $nrow]] $ydn -1 vss \
-    {ng_a q1_a vss q1_b ng_b} {dp_a cnp_a cnm_a q1_a zn vss zp q1_b cnm_b cnp_b dp_b} psub]
+    {ng_a q1_a vss q1_b ng_b} {dp_a cnp_a cnm_a q1_a onm_a vss onm_b q1_b cnm_b cnp_b dp_b} psub]
 set bottom [barray XNB nfet_01v8_lvt 0.63 1.5 $nz -1 vss ngt dp psub]
 
 # Capacitors over the arrays
@@ -699,11 +724,11 @@ set ymid [expr {($ydn + $nz) / 2.0}]
 mimover XCBN 30 -17 $ymid vbn vss -1 -1
 mimover XCBP 30 17 $ymid vbp vdd 1 -1
 set spinehi [expr {$nz - 4.0}]
-set spinelo [expr {$spinehi - 50.0}]
+set spinelo [expr {$spinehi - 56.0}]
 
 # Side columns
 set half1 [colwidth [concat $frontp $frontn]]
-set half2 [colwidth [concat $cascp $cascn [dict get $biasp a] [dict get $biasp b]]]
+set half2 [colwidth [concat $cascp $cascn $steern $steerp [dict get $biasp a] [dict get $biasp b]]]
 set half3 [colwidth [concat [drivers a p] $shiftn]]
 
 foreach c {a b} {
@@ -714,8 +739,10 @@ foreach c {a b} {
     guardring [expr {$x - $half1 - 0.8}] $y2 [expr {$x + $half1 + 0.8}] $y1 1$c $dir
 
     lassign [sidecolumn $c 2 $ch2 $half2 $outer] x outer
-    stack 2$c $dir $x $yup 1 [conveyor $c $cascp]
+    set y [stack 2$c $dir $x $yup 1 [conveyor $c $cascp]]
+    stack 2$c $dir $x $y 1 [conveyor $c $steerp]
     set y [stack 2$c $dir $x $ydn -1 [conveyor $c $cascn]]
+    set y [stack 2$c $dir $x $y -1 [conveyor $c $steern]]
     set y [stack 2$c $dir $x $y -1 [dict get $biasn $c]]
     stack 2$c $dir $x [expr {$y - 1.0}] -1 [dict get $biasp $c]
 
@@ -730,7 +757,7 @@ puts "spine ends at $spineend"
 if {$spineend > $spinehi} { puts "LAYOUT ERROR: spine needs [expr {$spineend - $spinelo}] um" }
 
 # Ports on their trunks
-foreach port {vdd vss xa xb y ib bal0 bal1 bal2 bal3 bal4 zp zn} {
+foreach port {vdd vss xa xb y ib bal0 bal1 bal2 bal3 bal4 sa sb zp zn} {
     set key [lindex [lsort [array names hits *,$port]] 0]
     set x $track($key)
     set y [lindex $hits($key) 0]

@@ -37,9 +37,34 @@ proc litap {x y} {
     via1 $x $y
 }
 
-# Tap strip along x, contacted on li
-proc tapstrip {type x1 x2 y} {
+# Tap strip along x, contacted on li and strapped in metal1. The strap breaks
+# around metal1 that crosses the strip (risers at the x positions in cross).
+proc tapstrip {type x1 x2 y {cross {}}} {
     rect ${type}diff [expr {$x1 - 1.0}] [expr {$y - 0.085}] [expr {$x2 + 1.0}] [expr {$y + 0.085}]
     rect ${type}diffcont [expr {$x1 - 0.5}] [expr {$y - 0.085}] [expr {$x2 + 0.5}] [expr {$y + 0.085}]
     rect locali [expr {$x1 - 1.0}] [expr {$y - 0.085}] [expr {$x2 + 1.0}] [expr {$y + 0.085}]
+    set lo [expr {$x1 - 1.0}]
+    foreach xc [concat [lsort -real $cross] [expr {$x2 + 1.27}]] {
+        set hi [expr {$xc - 0.27}]
+        if {$hi - $lo >= 0.4} { m1strap $lo $y $hi $y }
+        set lo [expr {$xc + 0.27}]
+    }
+}
+
+# Metal1 over a contacted li run, with mcon along it
+proc m1strap {x1 y1 x2 y2} {
+    if {$y1 == $y2} {
+        rect metal1 $x1 [expr {$y1 - 0.17}] $x2 [expr {$y1 + 0.17}]
+        rect mcon [expr {$x1 + 0.06}] [expr {$y1 - 0.085}] [expr {$x2 - 0.06}] [expr {$y1 + 0.085}]
+    } else {
+        rect metal1 [expr {$x1 - 0.17}] $y1 [expr {$x1 + 0.17}] $y2
+        rect mcon [expr {$x1 - 0.085}] [expr {$y1 + 0.06}] [expr {$x1 + 0.085}] [expr {$y2 - 0.06}]
+    }
+}
+
+# Dummy poly strip tied through a poly contact and li to the tap at ytap
+proc polytie {x ypoly ytap} {
+    cbox polycont $x $ypoly 0.085 0.085
+    set far [expr {$ypoly > $ytap ? $ypoly + 0.165 : $ypoly - 0.165}]
+    rect locali [expr {$x - 0.085}] $far [expr {$x + 0.085}] $ytap
 }
