@@ -30,6 +30,9 @@ CORE_DEVICES = (
     "MNDI", "MNZI", "MPDI", "MPKD", "MPZI", "MPKI",
     "MPSH", "MPSD", "MNSD",
 )
+# The sense steering switches (MRP, MRN) carry the Z currents but sit in deep triode, where
+# Vds - Vdsat is negative by design. They are left out; their drop shows on the cascodes above.
+
 # every transistor of the TIA and buffer except the TIA's settle switches (XMW...)
 OTHER_CELLS = {"tia": "xtia", "buf": "xbuf"}
 NOT_SIGNAL = re.compile(r"^XMW", re.IGNORECASE)

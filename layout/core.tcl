@@ -281,8 +281,9 @@ proc brow {name model w l x y cells rail gpre dpre flip} {
     set geo [mosgeo $model $w $l 1]
     dict with geo {}
     set ygp [expr {$y + $gate}]
-    set x1 [expr {$x - 4 * $::bpitch - 0.5}]
-    set x2 [expr {$x + 4 * $::bpitch + 0.5}]
+    set n [llength $cells]
+    set x1 [expr {$x - $n * $::bpitch / 2.0 - 0.5}]
+    set x2 [expr {$x + $n * $::bpitch / 2.0 + 0.5}]
 
     set gnets {}
     foreach cell $cells {
@@ -316,7 +317,7 @@ proc brow {name model w l x y cells rail gpre dpre flip} {
     foreach cell $cells {
         set conv [string index $cell 0]
         set bit [string index $cell 1]
-        set xu [expr {$x + ($c - 3.5) * $::bpitch}]
+        set xu [expr {$x + ($c - ($n - 1) / 2.0) * $::bpitch}]
         place $def ${name}_$c $xu $y
         set xs [expr {$xu - $p / 2.0}]
         set xd [expr {$xu + $p / 2.0}]
@@ -345,15 +346,15 @@ proc finish {spiney} {
         lassign [split $key ,] ch net
         lappend chans($net) $ch
     }
-    # zp and zn side by side between two quiet nets, so that neither picks up more
+    # zp and zn side by side between two vss lines, so that each sees the same coupling
     set spinenets {}
     foreach net [lsort [array names chans]] {
         if {[llength $chans($net)] > 1 && $net ni {vss zn zp vbn}} { lappend spinenets $net }
     }
-    lappend spinenets vss zn zp vbn
+    lappend spinenets vss zn zp vss vbn
     set i 0
     foreach net $spinenets {
-        set ys($net) [expr {$spiney + $i * $::pitch}]
+        lappend ys($net) [expr {$spiney + $i * $::pitch}]
         incr i
     }
     set trunks {}
@@ -362,8 +363,10 @@ proc finish {spiney} {
         set x $::track($ch,$net)
         set pts $::hits($key)
         if {[info exists ys($net)]} {
-            lappend pts $ys($net)
-            via3 $x $ys($net)
+            foreach yy $ys($net) {
+                lappend pts $yy
+                via3 $x $yy
+            }
             lappend xs($net) $x
         }
         set lo [tcl::mathfunc::min {*}$pts]
@@ -372,10 +375,27 @@ proc finish {spiney} {
         rect metal3 [expr {$x - 0.22}] [expr {$lo - 0.22}] [expr {$x + 0.22}] [expr {$hi + 0.22}]
         lappend trunks [list $x $lo $hi $net]
     }
-    foreach net $spinenets {
+    foreach net [lsort -unique $spinenets] {
         set lo [tcl::mathfunc::min {*}$xs($net)]
         set hi [tcl::mathfunc::max {*}$xs($net)]
-        rect metal4 [expr {$lo - 0.22}] [expr {$ys($net) - 0.22}] [expr {$hi + 0.22}] [expr {$ys($net) + 0.22}]
+        foreach yy $ys($net) {
+            rect metal4 [expr {$lo - 0.22}] [expr {$yy - 0.22}] [expr {$hi + 0.22}] [expr {$yy + 0.22}]
+        }
+    }
+
+    # vss shields beside the zp and zn trunks, over their length, tied to both vss lines
+    foreach key [array names ::track *,shield*] {
+        set ch [lindex [split $key ,] 0]
+        set pts [concat $ys(vss)]
+        foreach net {zp zn} {
+            if {[info exists ::hits($ch,$net)]} { set pts [concat $pts $::hits($ch,$net) $ys($net)] }
+        }
+        set x $::track($key)
+        set lo [tcl::mathfunc::min {*}$pts]
+        set hi [tcl::mathfunc::max {*}$pts]
+        rect metal3 [expr {$x - 0.22}] [expr {$lo - 0.22}] [expr {$x + 0.22}] [expr {$hi + 0.22}]
+        foreach yy $ys(vss) { via3 $x $yy }
+        lappend trunks [list $x $lo $hi vss]
     }
     foreach t1 $trunks {
         foreach t2 $trunks {
@@ -590,7 +610,7 @@ foreach c {a b} {
 
 # Side columns, A outward from the centre, B mirrored, trunks over them
 set ch1 {vdd vss ib nb vbp vbn y X dp% gp% gn% va% ed% et% pl% dn% pg% ng% q2% ql%}
-set ch2 {vdd vss vbp vbn ib nb ZP ZN opp% opm% onp% onm% sst% ssb% q1% ql% cpp% cpm% cpd% cpi% cnp% cnm%}
+set ch2 {vdd vss vbp vbn ib nb shield1 ZP ZN shield2 opp% opm% onp% onm% sst% ssb% q1% ql% cpp% cpm% cpd% cpi% cnp% cnm%}
 # B's balance pins are tracks of their own and A's are its rails, so the pins
 # stay clear of the switched gates, which would otherwise see them on B only
 set ch3 {vdd vss nb pg% ng% pl% ql% q2% ssb% sst%}
@@ -665,7 +685,11 @@ proc barray {name model w l y step rail gpre dpre tap} {
     dict with geo {}
     set ytap [expr {$y + $step * 0.6}]
     set taps [list $ytap]
-    set rows $::balance
+    # a ring of dummy units around the 8 by 8 array
+    set ring [lrepeat 10 ad]
+    set rows [list $ring]
+    foreach cells $::balance { lappend rows [concat ad $cells ad] }
+    lappend rows $ring
     if {$step > 0} { set rows [lreverse $rows] }
     set r 0
     foreach cells $rows {
@@ -684,7 +708,7 @@ proc barray {name model w l y step rail gpre dpre tap} {
         } else {
             set yrow [expr {$ytap - 0.9 - $gate - 0.2 - 0.6 * $ng}]
         }
-        lassign [brow $name$r $model $w $l 0 $yrow $cells $rail $gpre $dpre [expr {$r % 2}]] lo hi x1 x2
+        lassign [brow $name$r $model $w $l 0 $yrow $cells $rail $gpre $dpre [expr {($r + 1) % 2}]] lo hi x1 x2
         set ytap [expr {$step > 0 ? $hi + 0.9 : $lo - 0.9}]
         lappend taps $ytap
         incr r
