@@ -446,7 +446,7 @@ proc conveyor {side list} {
 set frontp {
     {XMPO@ pfet_01v8_lvt 20 1 10 dp% gp% X X}
     {XMPF@ pfet_01v8_lvt 13 1 2 vss va% gn% gn%}
-    {XMPS@ pfet_01v8_lvt 15 1.25 6 gn% ib vdd vdd}
+    {XMPS@ pfet_01v8_lvt 18.75 1.25 6 gn% ib vdd vdd}
     {XMELD@ pfet_01v8_lvt 10 2 1 ed% ed% vdd vdd}
     {XMELO@ pfet_01v8_lvt 10 2 1 va% ed% vdd vdd}
     {XMPCF@ pfet_01v8_lvt 15 0.5 4 pl% vbp dn% vdd}
@@ -460,7 +460,7 @@ set frontn {
     {XMEY@ nfet_01v8_lvt 10 1 2 ed% y et% vss}
     {XMEX@ nfet_01v8_lvt 10 1 2 va% X et% vss}
     {XMET@ nfet_01v8_lvt 10 2 1 et% nb vss vss}
-    {XMNS@ nfet_01v8_lvt 15 2 1 gp% nb vss vss}
+    {XMNS@ nfet_01v8_lvt 18.75 2 1 gp% nb vss vss}
     {XMNCF@ nfet_01v8_lvt 10 0.5 1 ng% vbn dp% vss}
 }
 set shiftn {
