@@ -8,9 +8,9 @@ nref en bt3 bt2 bt1 bt0 ibias_mon ib_core ib_tia ib_buf vref vcm vdd vss ref_mod
 .ends
 
 * two conveyors; B's Z+ drives zn and its Z- zp, and only B has the balance array
-.subckt core vdd vss xa xb y ib bal0 bal1 bal2 bal3 bal4 zp zn
-na xa y zp zn vss vss vss vss vss vdd vss conveyor_a
-nb xb y zn zp bal4 bal3 bal2 bal1 bal0 vdd vss conveyor_b
+.subckt core vdd vss xa xb y ib bal0 bal1 bal2 bal3 bal4 sa sb zp zn
+na xa y zp zn vss vss vss vss vss sa vdd vss conveyor_a
+nb xb y zn zp bal4 bal3 bal2 bal1 bal0 sb vdd vss conveyor_b
 * the bias input as a diode-connected load
 rib vdd ib 50k
 .model conveyor_a touchrx_conveyor rx={a_rx} lx={a_lx} tx={a_tx} gain_plus={a_gain_plus} gain_minus={a_gain_minus}

@@ -1,9 +1,9 @@
 // One class-AB CCII of the core: X follows Y, Z+ and Z- copy the X current
 `include "disciplines.vams"
 
-module touchrx_conveyor(x, y, zplus, zminus, bal4, bal3, bal2, bal1, bal0, vdd, vss);
-    inout x, y, zplus, zminus, bal4, bal3, bal2, bal1, bal0, vdd, vss;
-    electrical x, y, zplus, zminus, bal4, bal3, bal2, bal1, bal0, vdd, vss;
+module touchrx_conveyor(x, y, zplus, zminus, bal4, bal3, bal2, bal1, bal0, sense, vdd, vss);
+    inout x, y, zplus, zminus, bal4, bal3, bal2, bal1, bal0, sense, vdd, vss;
+    electrical x, y, zplus, zminus, bal4, bal3, bal2, bal1, bal0, sense, vdd, vss;
     electrical inductive, copy_plus, rate_plus, copy_minus, rate_minus;
 
     // X port impedance, X - Y over the current into X: rx + s lx / (1 + s tx)
@@ -35,7 +35,7 @@ module touchrx_conveyor(x, y, zplus, zminus, bal4, bal3, bal2, bal1, bal0, vdd, 
 
     // the copy states are held as node voltages of 10 kV per A, so that ngspice's
     // voltage tolerance of 1 uV stands for 100 pA
-    real ix, step, scale, level, wn_plus, wn_minus, volts_per_amp;
+    real ix, step, scale, level, sensed, wn_plus, wn_minus, volts_per_amp;
 
     analog begin
         wn_plus = 2.0 * 3.14159265358979 * fn_plus;
@@ -63,9 +63,10 @@ module touchrx_conveyor(x, y, zplus, zminus, bal4, bal3, bal2, bal1, bal0, vdd, 
         I(rate_minus) <+ ddt(V(rate_minus)) / wn_minus + V(rate_minus) / q_minus + V(copy_minus)
             - volts_per_amp * scale * gain_minus * (ix + a2_minus * ix * ix + a3_minus * ix * ix * ix);
 
-        // current out of the Z pins
-        I(zplus, vss) <+ -V(copy_plus) / volts_per_amp;
-        I(zminus, vss) <+ -V(copy_minus) / volts_per_amp;
+        // current out of the Z pins; with sense low the copies are steered to the rails
+        sensed = V(sense, vss) > level;
+        I(zplus, vss) <+ -sensed * V(copy_plus) / volts_per_amp;
+        I(zminus, vss) <+ -sensed * V(copy_minus) / volts_per_amp;
 
         I(vdd, vss) <+ idle;
     end
