@@ -104,6 +104,96 @@ raised the core current to 628 uA through channel-length modulation.
 kit as the decks do (see Channel), MNCF had 47 mV at the hot ff crossings. MBDN went from
 L = 3.5 to 3, which lowers dp by about 25 mV and leaves MNCF 74 mV at ff.
 
+**Sense steering.** Each Z copy that reaches zp or zn (MPKP, MNKP, MPKI and MNZI of each
+conveyor) ends in a pair of switches at its cascode drain. With the conveyor's sense bit high
+an on switch (MRP for a PMOS copy, MRN for an NMOS copy) passes the copy into its TIA input.
+With the bit low the on switch opens and a dump switch takes the copy to a rail: MDP sends a
+PMOS copy to vss and MDN an NMOS copy to vdd. Every copy keeps conducting in both states, so
+vbp, vbn and the Z- second mirrors never move. The pins sa and sb enter through two
+inverters each, like the balance bits.
+
+| Device | Type | W/L | Gate | Role |
+|---|---|---|---|---|
+| MRP, MRN | nfet_01v8 | 80/0.3, nf 32 | sst | on switch into zp or zn |
+| MDP | nfet_01v8 | 5/0.3, nf 2 | ssb | PMOS copy to vss |
+| MDN | pfet_01v8 | 10/0.3, nf 4 | sst | NMOS copy to vdd |
+| MIP3, MIN3, MIP4, MIN4 | pfet_01v8, nfet_01v8 | 0.84/0.15, 0.42/0.15 | sa or sb | inverter pair |
+
+The on switches sit near vcm with 1.2 V of gate drive. At ss, -20 C and 1.71 V each has
+31 ohm and drops 4.8 mV at three times idle (155 uA), from operating points of the core alone
+with the ccii bench's sources (scratch deck, schematic netlist of commit f7ad685). A copy is a
+cascoded current source, so that drop does not change its current. The switches are regular-Vt devices because
+they see full gate drive and leak less when open. They sit in deep triode, so the headroom
+bench leaves them out and judges the cascodes above them. The first switches were drawn at
+L = 0.15, where the kit's generator puts the gate contacts of alternate fingers at the bottom
+whatever the option says and widens the finger pitch to 0.48 um. The drawn gate bar then
+missed half the gates and Magic found 1,516 metal1 spacing errors. The switches are now
+L = 0.3 at twice the width, where every gate contact fits on top.
+
+With both bits high the extracted channel gives 5,365 ohm of least transimpedance, 0.36 dB of
+ripple and 6.73 MHz of upper -3 dB frequency at tt. With sense_code 1 (A alone, zt bench) it
+gives 5,358 ohm, 0.37 dB and 6.53 MHz, and with sense_code 2 (B alone, ztb bench, B driven)
+exactly the same figures. With A driven and only B sensed the output falls to 0.0076 ohm, so
+an open conveyor's copies are isolated by more than 110 dB (`signoff sim
+signoff/touchrx.toml zt --corner tt --at sense_code=3,1,2`, and ztb at sense_code=2, commit
+11acf1e, extracted core). On the schematic the same runs give 5,349, 5,345 and 5,345 ohm.
+One electrode alone keeps at least 4,782 ohm (ff), at most 0.53 dB of ripple (ss) and an upper
+-3 dB frequency of at least 5.26 MHz (ss) over tt, ss and ff, the same to four digits for A
+and B. Rejection on the schematic at tt over the 40 samples is 52.8 to 75.0 dB after trim
+(36.1 dB least before trim, untrimmed mismatch -0.96 to 1.55%, `signoff sim
+signoff/touchrx.toml reject --corner tt --samples 40 --schematic`, commit b3d6228), and on the
+extracted core 52.6 to 73.6 dB (33.5 dB least before trim, -1.56 to 2.12%).
+
+**Off-grid margin over mismatch.** The lin bench at ss, bias code 11 (the code that the bias
+search picks for the nominal ss part, and the lowest that it picks over the ten samples, which
+trim to 11 to 13), on the extracted core of commit 7750574 gave 43.73 dB nominal and 42.68 to
+45.90 dB over the ten fixed-seed samples: mean 43.71 dB, sigma 0.89 dB, so a mean less three
+sigma of 41.0 dB (`signoff sim signoff/touchrx.toml lin --corner ss --samples 10 --at
+bias_code=11`). Every sample's largest off-grid bin was at 2.4 MHz with 2.8, 2.3 and 2.7 MHz
+next, which are sum products of the strongest tones. The nominal part sits at the mean, so the
+loss is mostly systematic.
+
+The core alone shows where it comes from (a scratch version of the hd2 bench with 20 pF on xa
+and the four copy currents saved, schematic netlist of commit 4c8981c at ss). The output pair's
+currents carry the same 2nd harmonic, about 3.8 uA each, and the copies should cancel it at
+zp - zn. The copies of the output PMOS current pass through the NMOS mirror (MNKP, and MPKI
+behind the second mirror), and at 2.4 MHz they came out 3.3% larger and 3.6 degrees later than
+the copies of the output NMOS current through the PMOS mirror (MPKP, and MNZI). The phase
+part is the larger, and 0.55 uA of 2nd harmonic was left, 0.47% of the fundamental. The
+residual falls with the idle current I0, as the plan's formula says, and a little faster,
+because the mirror poles rise with their current: the level-shift follower current at 7.5,
+9.4 and 11.25 uA gave I0 of 50.7, 61.0 and 71.6 uA and a 2nd harmonic of 0.47, 0.35 and 0.27%.
+
+MPS and MNS now carry 9.4 uA (W 112.5 and 18.75 um, the same current density as before), so
+the idle current rises by a fifth (61.0 uA in the core alone at ss with 10 uA into ib, and
+50.2 uA in the channel's headroom bench at ss, code 11 and -20 C). That costs 0.24 mW: the
+power bench reads 2.32 mW at tt against 2.08 mW (`signoff sim signoff/touchrx.toml power
+--corner tt`, commit f7ad685, extracted core), and the core alone draws 750 uA in the ccii bench. Headroom holds with the
+steering switches in place: 86.0, 77.2 and 82.5 mV at tt, ss and ff, and 70.8 to 78.1 mV over
+the ten ss samples (headroom bench, commit f7ad685, extracted core).
+
+| lin at ss, bias code 11, extracted core | Least | Mean | Sigma | Mean less three sigma |
+|---|---|---|---|---|
+| Commit 7750574, fixed seeds | 42.68 dB | 43.71 dB | 0.89 dB | 41.0 dB |
+| Commit 11acf1e, fixed seeds | 45.67 dB | 46.92 dB | 0.86 dB | 44.3 dB |
+| Commit 11acf1e, `--seed 11` | 45.87 dB | 46.97 dB | 0.70 dB | 44.9 dB |
+
+The nominal ss part went from 43.73 to 46.79 dB, and the largest sideband deviation over the
+twenty new samples stayed at 0.14 dB or less. The hd2 bench (60 uA at 1.2 MHz into xa through
+the electrode networks, core alone) now reads -47.2 dB on the schematic and -45.8 dB on the
+extracted core at ss (`signoff sim signoff/touchrx.toml hd2 --corner ss`, commit b3d6228).
+The extracted core reads worse, which fits wiring capacitance that lowers the mirror poles,
+but this was not traced further.
+With the switches and the larger idle current the extracted channel at tt keeps 68.7 dB of
+supply rejection (67.3 dB at ss, 70.5 dB at ff), 78 ohm of X impedance, and phase margins of
+77.9 degrees (TIA differential, down from 86.3 with the switches' capacitance on zp and zn),
+61.3 (common mode), 71.8 (X loop, panel full) and 56.2 degrees (mirror inputs), commit
+11acf1e.
+
+P-to-N symmetry of the copies and degeneration of the Z mirrors were not tried. Equal
+phase in the two mirror paths at 2.4 MHz would attack the larger part of the residual, and
+is the next thing to try if the margin is needed again.
+
 ## Transimpedance stage (tia)
 
 **Output common-mode latch-up.** The outputs settled at 1.34 to 1.43 V with the input pair
@@ -168,6 +258,25 @@ diffusion, every trunk is at least 0.6 um long, and the plate vias stand 2.6 um 
 CwXB (0.15 pF at each X) cannot be drawn. They left the schematic once the extracted core
 replaced it in every channel bench. The extraction gives 162 fF of wiring and well
 capacitance at each X.
+
+**Rules from the layout review.** Every tap strip and guard ring now carries metal1 with
+contacts along its whole length. Where the Z arrays' gate risers cross the strip between the
+gate contacts and the gate tracks, the strap breaks around each riser and the li joins the
+pieces. Each dummy poly strip of the Z arrays is tied at both ends through a poly contact and
+li to the tap strip beside it. Both balance arrays have a ring of dummy units (10 by 10 per
+type, 36 dummies besides the two paired with bit 0), with gate and drain on the rail. The
+spine runs vss, zn, zp, vss, and in each cascode column a vss trunk runs on either side of the
+zp and zn trunks over their whole length, tied to both vss spine lines. The steering switches
+and sense inverters sit in the cascode and driver columns and are mirrored for A and B, with
+sa and sb on tracks of their own.
+
+**Finger pitch at minimum length.** The layout script placed every finger at L + 0.29 um.
+At L = 0.15 with more than one finger the generator uses a pitch of 0.48 um, so the drain and
+source stubs missed their contacts (li and mcon spacing errors). The script now uses 0.48 um
+there. A single finger keeps 0.44 um.
+
+The core now measures 301 by 330 um (99,500 um2). The steering switches added about 50 um to
+the cascode columns' height, and the dummy rings 6 um to each balance array's width.
 
 ## Channel
 
@@ -285,6 +394,6 @@ row says extracted.
 | Bias trim -28% to +30% in 3.9% steps | -27.2% to +30.9%, steps 3.85 to 3.89% of the code-7 current at tt | Unit fingers of the kit's device, whose current per finger depends on nf |
 | Reference current 90 uA | 32 uA at tt | The divider runs at 2.6 uA and the start-up draws nothing once started |
 | Rf for 5.5 kohm with a buffer gain of 0.9 | Rf 2.91 kohm at W = 2.85 um, buffer gain 0.974 | The bulk-tied followers lose almost nothing, and Rf makes up the 3.6% of Z gain that the balance units take at code 16 (Z gain 0.957 at tt) |
-| Core current 620 uA | 616 uA at tt | Within the plan's budget |
-| Core about 210 by 215 um | 298 by 281 um (83,600 um2) | Each terminal leaves its device on a metal2 stub to its net's metal3 trunk, and the trunk channels beside the centre arrays take about 24 um a side |
+| Core current 620 uA | 750 uA at tt (ccii bench, extracted, commit f7ad685) | The output pair idles near 61 uA instead of 50 uA, for off-grid margin at ss (see the notes above) |
+| Core about 210 by 215 um | 301 by 330 um (99,500 um2) | Each terminal leaves its device on a metal2 stub to its net's metal3 trunk, and the trunk channels beside the centre arrays take about 24 um a side. The steering switches lengthen the cascode columns |
 | Bias mirrors from ib at L = 1.5 | L = 1.25 at twice the width | Headroom of the follower source MPS at fs and cold |
