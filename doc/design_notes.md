@@ -189,6 +189,14 @@ supply rejection (67.3 dB at ss, 70.5 dB at ff), 78 ohm of X impedance, and phas
 77.9 degrees (TIA differential, down from 86.3 with the switches' capacitance on zp and zn),
 61.3 (common mode), 71.8 (X loop, panel full) and 56.2 degrees (mirror inputs), commit
 11acf1e.
+The frame bench gives 5,533 ohm of touch transimpedance at tt, and noise rises from 17.6 to
+18.6 pA/rtHz at tt with the larger mirror currents (commit 7febd88, extracted core).
+
+The raised follower current costs headroom in its own source. At the fs, -20 C, 1.71 V crossing
+MPS keeps 53.2 mV at three times idle, where it kept 64.4 mV before, because gn rises with the
+followers' Vgs. This is now the thinnest headroom in the channel, and every crossing still
+holds (`signoff run signoff/crossings.toml`, commit 7febd88). More margin there would take
+wider bias mirrors from ib, MBP and every copy of it together, so that their ratios hold.
 
 P-to-N symmetry of the copies and degeneration of the Z mirrors were not tried. Equal
 phase in the two mirror paths at 2.4 MHz would attack the larger part of the residual, and
