@@ -143,6 +143,10 @@ and B. Rejection on the schematic at tt over the 40 samples is 52.8 to 75.0 dB a
 (36.1 dB least before trim, untrimmed mismatch -0.96 to 1.55%, `signoff sim
 signoff/touchrx.toml reject --corner tt --samples 40 --schematic`, commit b3d6228), and on the
 extracted core 52.6 to 73.6 dB (33.5 dB least before trim, -1.56 to 2.12%).
+With one conveyor sensed the supply bench reads 22.2 dB at tt (sense_code 1, commit e82cb91,
+extracted core), because vref's ripple now reaches the output through one electrode with
+nothing to cancel it. This is the case of M2 in the design review, and its fix is the second
+RC section on vref in the reference.
 
 **Off-grid margin over mismatch.** The lin bench at ss, bias code 11 (the code that the bias
 search picks for the nominal ss part, and the lowest that it picks over the ten samples, which
