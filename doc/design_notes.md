@@ -181,6 +181,11 @@ the ten ss samples (headroom bench, commit f7ad685, extracted core).
 | Commit 7750574, fixed seeds | 42.68 dB | 43.71 dB | 0.89 dB | 41.0 dB |
 | Commit 11acf1e, fixed seeds | 45.67 dB | 46.92 dB | 0.86 dB | 44.3 dB |
 | Commit 11acf1e, `--seed 11` | 45.87 dB | 46.97 dB | 0.70 dB | 44.9 dB |
+| Commit 2360220, fixed seeds, bias code 7 | 43.05 dB | 44.29 dB | 0.83 dB | 41.8 dB |
+
+The last row is at the decks' default bias code, where an ss part runs under-biased, and is
+what the rows see until the bias search runs in every deck (`signoff sim signoff/touchrx.toml
+lin --corner ss --samples 10`, nominal part 44.18 dB).
 
 The nominal ss part went from 43.73 to 46.79 dB, and the largest sideband deviation over the
 twenty new samples stayed at 0.14 dB or less. The hd2 bench (60 uA at 1.2 MHz into xa through
