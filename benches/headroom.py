@@ -30,6 +30,9 @@ CORE_DEVICES = (
     "MNDI", "MNZI", "MPDI", "MPKD", "MPZI", "MPKI",
     "MPSH", "MPSD", "MNSD",
 )
+# The sense steering switches (MRP, MRN) carry the Z currents but sit in deep triode, where
+# Vds - Vdsat is negative by design. They are left out; their drop shows on the cascodes above.
+
 # every transistor of the TIA and buffer except the TIA's settle and gain switches and
 # their logic (XMW..., XMG...), which work in triode or at the rails
 OTHER_CELLS = {"tia": "xtia", "buf": "xbuf"}
