@@ -210,11 +210,11 @@ L = 0.3 at twice the width, where every gate contact fits on top.
 
 With both bits high the extracted channel gives 5,365 ohm of least transimpedance, 0.36 dB of
 ripple and 6.73 MHz of upper -3 dB frequency at tt. With sense_code 1 (A alone, zt bench) it
-gives 5,358 ohm, 0.37 dB and 6.53 MHz, and with sense_code 2 (B alone, ztb bench, B driven)
+gives 5,358 ohm, 0.37 dB and 6.53 MHz, and with sense_code 2 (B alone, the zt bench driving B)
 exactly the same figures. With A driven and only B sensed the output falls to 0.0076 ohm, so
 an open conveyor's copies are isolated by more than 110 dB (`signoff sim
-signoff/touchrx.toml zt --corner tt --at sense_code=3,1,2`, and ztb at sense_code=2, commit
-11acf1e, extracted core). On the schematic the same runs give 5,349, 5,345 and 5,345 ohm.
+signoff/touchrx.toml zt --corner tt --at sense_code=3,1,2`, commit 11acf1e, extracted
+core, where a separate deck drove B). On the schematic the same runs give 5,349, 5,345 and 5,345 ohm.
 One electrode alone keeps at least 4,782 ohm (ff), at most 0.53 dB of ripple (ss) and an upper
 -3 dB frequency of at least 5.26 MHz (ss) over tt, ss and ff, the same to four digits for A
 and B. Rejection on the schematic at tt over the 40 samples is 52.8 to 75.0 dB after trim
@@ -222,9 +222,45 @@ and B. Rejection on the schematic at tt over the 40 samples is 52.8 to 75.0 dB a
 signoff/touchrx.toml reject --corner tt --samples 40 --schematic`, commit b3d6228), and on the
 extracted core 52.6 to 73.6 dB (33.5 dB least before trim, -1.56 to 2.12%).
 With one conveyor sensed the supply bench reads 22.2 dB at tt (sense_code 1, commit e82cb91,
-extracted core), because vref's ripple now reaches the output through one electrode with
-nothing to cancel it. This is the case of M2 in the design review, and its fix is the second
-RC section on vref in the reference.
+extracted core), because whatever moves X now reaches the output through one electrode with
+nothing to cancel it.
+
+**Supply rejection with one conveyor sensed.** The row asks for 60 dB with B off, as with
+both conveyors on. It is not met, and three attempts are recorded here.
+
+1. vref's second RC section (see Reference) brought vref's ripple from 54 to 1.05 mV per
+   volt at 1 MHz at tt, but the supply bench with sense_code 1 still reads 24.2 dB at tt,
+   with 11.5 uA per volt into the TIA at 1.6 MHz (`signoff sim signoff/touchrx.toml supply
+   --corner tt --at sense_code=1`, merged tree of the core, reference and TIA, extracted core).
+   X itself carries 12 to 17 mV per volt of supply from 0.1 to 1.6 MHz at every corner, and
+   it stays so with vref and the bias currents on a clean supply, so the conveyor makes it.
+   The cause is the error amplifier's PMOS mirror load. Its diode sits at vdd less a PMOS
+   Vgs (1.19 V at tt) while its output va sits near 1.0 V, so the amplifier balances only
+   with an input offset of that difference over its gain (2.9 mV at tt), and the diode level
+   moves one for one with vdd. With only the two load devices moved to a clean supply in a
+   scratch deck, X fell from 14.7 to 3.2 mV/V at 1 MHz and from 12.2 to 0.33 mV/V at 100 kHz.
+2. A folded-cascode error amplifier, tried on the schematic: the NMOS pair feeds two 5 uA
+   PMOS sources from ib (W 60, L 1.25), whose currents fold through PMOS cascodes on vbp
+   (W 10, L 0.5) into an NMOS mirror to vss (W 5, L 2). Both sides then see the same
+   voltages and the balance no longer moves with vdd. X fell to 1.6, 4.2 and 6.9 mV/V at
+   0.1, 1 and 1.6 MHz at tt (9.0 mV/V at 1.6 MHz at ss). What is left grows with frequency.
+   To hold X, va must fall about 30 mV per volt of supply, and the loop, crossing over near
+   10 MHz, leaves about a tenth of that at X at 1 MHz. The follower source MPS has only
+   0.29 V across it at tt, so its current follows the supply, and the output NMOS drain sits
+   0.25 V under vdd, so MNO's channel-length modulation (about 13 uS at idle) pushes the
+   supply into X.
+3. On top of that, MPS at twice the length (W 195, L 2.5) and the va capacitor from 22 to
+   16 um a side, for a faster X loop: X carries 1.8, 2.5 and 3.9 mV/V at tt and at most
+   4.7 mV/V (ss, 1.6 MHz), about 11 dB less than today, which would put the one-electrode
+   rejection near 35 dB. The X loop's phase margin falls from 73.2 to 58.6 degrees at tt
+   and from 69.8 to 54.2 degrees at ff, and xfollow peaks 0.88 dB at ff against 1 dB
+   (schematic, scratch decks).
+
+Neither change went into the drawn core, because neither reaches 60 dB and the second costs
+a third of the X loop's phase margin. Under 1 mV/V of X ripple needs about four times less
+correction at va, which means taking the supply off MPS (93 mV over Vdsat at ss near three
+times idle, no room for a cascode) and off MNO's drain, or a loop crossover near 40 MHz.
+The row stays in signoff/pending.
 
 **Off-grid margin over mismatch.** The lin bench at ss, bias code 11 (the code that the bias
 search picks for the nominal ss part, and the lowest that it picks over the ten samples, which
