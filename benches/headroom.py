@@ -14,7 +14,7 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from netlist_text import NetlistError, join_continuations, read_netlist  # noqa: E402
+from netlist_text import NetlistError, gain_code, join_continuations, read_netlist  # noqa: E402
 from trim.channel import Channel, trim_bias  # noqa: E402
 from trim.ngspice import SimulationError  # noqa: E402
 
@@ -108,17 +108,6 @@ def margin(session, path, model, index):
     session.command(f"let hr_vdsat_{index} = abs({device}[vdsat])")
     return session.vector(f"hr_vds_{index}")[0] - session.vector(f"hr_vdsat_{index}")[0]
 
-
-def gain_code(environment):
-    """The TIA gain code that the run asks for, 0 unless set."""
-    text = environment.get("SIGNOFF_GAIN_CODE", "0")
-    try:
-        value = float(text)
-    except ValueError:
-        raise HeadroomError(f"gain code {text!r} is not a number")
-    if value not in (0, 1, 2, 3):
-        raise HeadroomError(f"gain code {text!r} is not one of 0 to 3")
-    return int(value)
 
 
 def main():

@@ -15,7 +15,7 @@ import sys
 
 import numpy as np
 
-from netlist_text import NetlistError, join_continuations, read_netlist
+from netlist_text import NetlistError, gain_code, join_continuations, read_netlist
 
 # Each cut moves one terminal of the selected devices onto a probe node, joined to the old
 # node by a 0 V source (voltage injection) with a current source on the old, driving side.
@@ -197,17 +197,6 @@ def phase_margin(frequency, loop_gain):
     unity = math.exp(math.log(frequency[k]) + fraction * (math.log(frequency[k + 1]) - math.log(frequency[k])))
     return 180 - lag, unity
 
-
-def gain_code(environment):
-    """The TIA gain code that the run asks for, 0 unless set."""
-    text = environment.get("SIGNOFF_GAIN_CODE", "0")
-    try:
-        value = float(text)
-    except ValueError:
-        raise LoopError(f"gain code {text!r} is not a number")
-    if value not in (0, 1, 2, 3):
-        raise LoopError(f"gain code {text!r} is not one of 0 to 3")
-    return int(value)
 
 
 def run_deck(folder, deck_text, name="loops"):

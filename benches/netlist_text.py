@@ -1,4 +1,4 @@
-"""Netlist text with its .include lines expanded, for benches that edit or read a copy."""
+"""Netlist text with its .include lines expanded, for benches that edit or read a copy, and the run's gain code."""
 
 import os
 import re
@@ -40,3 +40,15 @@ def join_continuations(text):
         else:
             logical.append(line)
     return logical
+
+
+def gain_code(environment):
+    """The TIA gain code that the run asks for, 0 unless set."""
+    text = environment.get("SIGNOFF_GAIN_CODE", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise NetlistError(f"gain code {text!r} is not a number") from None
+    if value not in (0, 1, 2, 3):
+        raise NetlistError(f"gain code {text!r} is not one of 0 to 3")
+    return int(value)

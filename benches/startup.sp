@@ -76,8 +76,8 @@ echo "cm_error_mv = $&cm_error"
 echo "x_error_mv = $&x_error"
 let t_ramp = $ramp_time
 let i_ramp = $ramp_final
-let t_ramp = t_ramp * (t_ramp gt 0)
-let t_en = t_en * (t_en gt 0)
+let t_ramp = t_ramp * (t_ramp gt 0) + 0
+let t_en = t_en * (t_en gt 0) + 0
 echo "ramp_time_us = $&t_ramp"
 echo "en_time_us = $&t_en"
 echo "final_ua = $&i_ramp"

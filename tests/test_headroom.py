@@ -3,7 +3,7 @@ import os
 import pytest
 
 import headroom
-from headroom import HeadroomError
+from headroom import HeadroomError, NetlistError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -46,7 +46,7 @@ def test_gain_code_from_the_environment():
     assert headroom.gain_code({"SIGNOFF_GAIN_CODE": "3"}) == 3
     assert headroom.gain_code({"SIGNOFF_GAIN_CODE": "1.0"}) == 1
     for text in ("", "three", "2.5", "8"):
-        with pytest.raises(HeadroomError):
+        with pytest.raises(NetlistError):
             headroom.gain_code({"SIGNOFF_GAIN_CODE": text})
 
 

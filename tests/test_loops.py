@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 import loops
-from loops import LoopError
+from loops import LoopError, NetlistError
 from netlist_text import read_netlist
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -133,7 +133,7 @@ def test_gain_code_from_the_environment():
     assert loops.gain_code({"SIGNOFF_GAIN_CODE": "2"}) == 2
     assert loops.gain_code({"SIGNOFF_GAIN_CODE": "3.0"}) == 3
     for text in ("", "x", "1.5", "4", "-1"):
-        with pytest.raises(LoopError):
+        with pytest.raises(NetlistError):
             loops.gain_code({"SIGNOFF_GAIN_CODE": text})
 
 
