@@ -240,3 +240,148 @@ of the balance sweep.
      - None needed for the 40 dB row; the stretch row shows it.
      - ``reject`` rows ``rejection`` and ``rejection_stretch``, 40 samples at every corner on
        the extracted core
+
+Review of the landed channel
+----------------------------
+
+The channel as landed, with every locked row met on the extracted core, was reviewed by
+reading its netlists, benches and extraction and by short runs outside CI: fresh mismatch
+seeds on the lin bench at ss, operating points at code 7 and at the trimmed code, the
+reference released from a forced dead state, and the core's GDS read with KLayout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - D1
+     - The off-grid row at ss held only on CI's five seeds: 11 fresh samples gave 40.09 to
+       43.16 dB (mean 41.4, sigma 1.0), from the P-to-N gain difference of the Z copies
+       through the class-AB split, at bias code 7.
+     - serious
+     - The follower sources MPS and MNS went from 7.5 to 9.4 uA, which raises the output
+       pair's idle current by about a fifth (power 2.08 to 2.32 mW at tt). The largest
+       off-grid bin was the copies' second harmonic at 2.4 MHz: the copies through the NMOS
+       mirror lag those through the PMOS mirror by 3.6 degrees and are 3.3% larger, and a
+       larger idle current divides what that difference leaves. P-to-N symmetry and
+       degeneration of the Z mirrors were not tried.
+     - ``lin`` at ss over 10 fixed-seed samples at the trimmed code: rows
+       ``offgrid_spur_mismatch`` (every sample at least 40 dB) and ``offgrid_spur_3sigma``
+       (mean less three sigma at least 40 dB). Before the change 41.0 dB and after it 44.3 dB
+       (fixed seeds) and 44.9 dB (``--seed 11``), extracted core
+   * - D2
+     - Every channel bench but reject, bias and headroom ran at bias code 7, which gives
+       ibias_mon of 7.73 uA at ss and 13.33 uA at ff, a part that never ships.
+     - moderate
+     - Every channel deck includes benches/include/bias.spice, whose control block runs
+       the production search at 27 C and 1.8 V and puts the deck back at its corner at the
+       chosen code. The loops and model benches run it in a deck of their own; the trim
+       benches (bias, reject, headroom) already did.
+     - Every channel bench prints ``bias_code``. Over tt, ss and ff, each nominal and
+       with three samples, the decks picked the code of ``python3 -m trim bias`` in 12 of 12
+       runs
+   * - D3
+     - With its latch set and its core off at full supply, the reference stayed dead (0.2 nA
+       at tt for 99 us); only toggling en restarted it.
+     - moderate
+     - The latch is gone. A device with its gate on vss always pulls the kick's gate
+       up by 1 to 1.9 uA and the running core pulls it down, so the kick fires whenever the
+       core is low and en is high.
+     - ``startup`` row ``startup_rearm``: the old latched dead state forced by .ic at
+       full supply and released, ibias_mon within 2% in at most 20 us at every corner
+   * - L5
+     - The core is 297.8 by 280.6 um against about 45,000 um2 planned, and every port is a
+       label on an inner trunk, so no macro can reach it.
+     - serious for the macro
+     - Left for the drawing of the macro, which compacts the core and brings each port to
+       the edge that faces its neighbour. The steering switches have since made the core
+       301 by 330 um.
+     - Macro DRC and LVS, not built yet (signoff/pending)
+   * - L6
+     - Guard rings and tap strips were on li with one or two contacts, about 11 kohm from
+       vss at the far side of a front-end ring.
+     - moderate
+     - Every tap strip and guard ring carries a metal1 strap with contacts along it,
+       broken only around the Z arrays' gate risers.
+     - DRC of the drawn core (``signoff run signoff/core.toml``)
+   * - L7
+     - The balance arrays had no edge dummies, and 6 of the 16 bit-4 units sat on the edge.
+     - moderate
+     - A ring of dummy units makes each 8 by 8 balance array 10 by 10.
+     - ``balance`` rows ``balance_step_max`` and ``balance_step_min`` at every corner on the extracted core
+   * - L8
+     - Eight strips of dummy poly in the Z arrays floated, each about 12.4 fF to the
+       cascode-source nets of both conveyors.
+     - minor
+     - The Z arrays' dummy poly is tied to its tap.
+     - LVS and extraction of the drawn core
+   * - L9
+     - zp coupled 34.6 fF to vbn and zn 15.0 fF, because the spine order was vss, zn, zp,
+       vbn.
+     - minor
+     - Two vss lines on the spine and vss shield trunks beside zp and zn in the cascode
+       channels.
+     - Extraction; ``supply`` row ``supply_rejection`` on the extracted core at every
+       corner
+
+Review of the plan for modes and margins
+----------------------------------------
+
+The sense and gain modes, the linearity and bias budgets and the re-armed start-up were
+read against the landed netlists by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - M1
+     - At twice the TX amplitude each TIA side carries 126 uA peak, against about 90 uA that
+       the output stage can source, and the off-grid mean at ss falls by about 6 dB.
+     - serious
+     - No gain code claims a wider current range. The codes set 1, 2, 4 and 8 times
+       5.5 kohm for the output range only, and the datasheet lists which settings fit.
+     - ``zt`` rows ``gain_ratio``, ``gain_flatness`` and ``gain_bandwidth``, ``loops``
+       and ``noise`` rows at gain codes 1 to 3, every corner; ``lin`` at the nominal
+       amplitude
+   * - M2
+     - With sense_b at 0 the subtraction no longer cancels vref's ripple: 64 mV per volt
+       of supply at 1 MHz through the electrode is -20 dB of supply rejection.
+     - serious
+     - vref has a second section of 5.6 Mohm into 29 pF, bypassed by a PMOS while a
+       start-up timer runs. vref carries 1.05 mV per volt of supply at 1 MHz at tt (54 mV
+       before). That is not enough: X itself carries 12 to 17 mV per volt from the error
+       amplifier's balance and the follower source, and the row reads 24.2 dB at tt. Three
+       attempts are in doc/design_notes.md, and the row is pending.
+     - ``supply`` row ``supply_rejection_sense`` at sense_code 1, every corner (pending)
+   * - M3
+     - Switching the Z copies' cascode gates lifts vbp by about 0.25 V for about 1 us and
+       leaves a 0.3 V step at the highest gain.
+     - moderate
+     - Steering switches at the cascode drains, each off copy to its rail, so every copy
+       keeps conducting and no bias node moves.
+     - ``modechange`` rows ``mode_change_x`` (X within 10 mV of vref) and
+       ``mode_change_settle`` (outputs within 1% in at most 70 us, settle low), and
+       ``isolation`` (at least 40 dB), every corner
+   * - M4
+     - The bias trim was claimed to have no range left at ss.
+     - wrong
+     - None: the search runs at 27 C, where the nominal ss part needs code 11, and keeps the
+       end code when no crossing exists.
+     - ``bias`` bench; the bias code that every channel bench prints
+   * - M5
+     - The run-time budget was out of date: about 190 to 210 CPU-minutes with the modes and
+       the macro.
+     - minor
+     - Measured instead: the whole of ``.ci/run`` took 1,401 s on 8 cores with the modes,
+       10 lin samples at ss and the bias search in every bench, within the 30 minutes, so
+       the crossings stay in CI. The macro is not drawn yet.
+     - CI wall time in the README

@@ -297,6 +297,22 @@ the ten ss samples (headroom bench, commit f7ad685, extracted core).
 | Commit 11acf1e, `--seed 11` | 45.87 dB | 46.97 dB | 0.70 dB | 44.9 dB |
 | Commit 2360220, fixed seeds, bias code 7 | 43.05 dB | 44.29 dB | 0.83 dB | 41.8 dB |
 
+With the bias search in every deck, each sample runs at its own trimmed code (10 to 14 over
+the samples below). The CI run of `.ci/run` on a fresh clone of commit 9a9f71e gave the
+first row, and `signoff sim signoff/touchrx.toml lin --corner ss --samples 10 --seed 23` on
+the same tree the second (extracted core):
+
+| lin at ss, trimmed code of each sample, extracted core | Least | Mean | Sigma | Mean less three sigma |
+|---|---|---|---|---|
+| Commit 9a9f71e, fixed seeds (CI) | 46.69 dB | 47.53 dB | 0.60 dB | 45.74 dB |
+| Commit 9a9f71e, `--seed 23` | 45.63 dB | 46.92 dB | 0.67 dB | 44.90 dB |
+
+The largest sideband deviation over these twenty samples is 0.135 dB. The headroom row at
+gain code 3 over ten ss samples gives 69.7 to 75.3 mV in the CI run and 68.7 to 80.0 mV with
+`--seed 23` (`signoff sim signoff/touchrx.toml headroom --corner ss --samples 10 --seed 23
+--at gain_code=3`); in every sample the least margin is a core device, which the gain code
+does not move.
+
 The last row is at the decks' default bias code, where an ss part runs under-biased, and is
 what the rows see until the bias search runs in every deck (`signoff sim signoff/touchrx.toml
 lin --corner ss --samples 10`, nominal part 44.18 dB).
@@ -564,6 +580,15 @@ bandwidth row stays on the transistors.
 every point and took 42 s a conveyor. The core's block run now ramps the current slowly in a
 transient (100 us from minus to plus three times the peak electrode current), which takes
 about 7 s and agrees with the DC sweep within 0.2% at the ends of the range (tt).
+
+**The modes in the model.** The TIA module takes the transimpedance, high-pass corner and Q
+and upper pole of each gain code, fitted from the TIA block run at that code (one deck, four
+AC runs), and picks them from g0 and g1. Each conveyor takes its sense pin and drops both Z
+currents when it is low. The model bench compares the model with the transistors at gain
+code 3 and with electrode A alone as well, each at 1 MHz on the same channel deck with
+alterparam. At tt on the merged tree (`signoff sim signoff/touchrx.toml model --corner tt`,
+extracted core) the model missed the transistors by 0.0076 dB at gain code 3 and 0.0024 dB
+with A alone, and by 0.0005 dB at the default settings.
 
 ## Departures from the plan
 
