@@ -14,7 +14,7 @@ option temp = 27
 
 * binary search for the last code under 10 uA, as trim/search.py does it
 setplot const
-let bias_ua = vector(16)
+let bias_ua = vector(16) * 0 - 1
 let bias_code = 0
 let bias_bit = 8
 while bias_bit >= 1
@@ -32,8 +32,27 @@ while bias_bit >= 1
   let bias_bit = bias_bit / 2
 end
 
+* Code 0 is never a trial, so a search that ends there measures it now.
+if bias_code eq 0
+  alter vbt0 dc = 0
+  alter vbt1 dc = 0
+  alter vbt2 dc = 0
+  alter vbt3 dc = 0
+  op
+  let const.bias_ua[0] = -i(vmon) * 1e6
+  setplot const
+end
+
+* A failed operating point leaves its code at -1, and the deck stops rather than measure
+* at a code that no search chose.
+let bias_next = bias_code + (bias_code lt 15)
+if (bias_ua[bias_code] le 0) | (bias_ua[bias_next] le 0)
+  echo "bias search: no monitor current at code $&bias_code or the next"
+  quit 1
+end
+
 * The code above the last one under 10 uA is the last trial that failed, so both
-* neighbours are measured already. A tie keeps the lower code.
+* neighbours are measured. A tie keeps the lower code.
 if bias_code < 15
   if abs(bias_ua[bias_code + 1] - 10) < abs(bias_ua[bias_code] - 10)
     let bias_code = bias_code + 1
