@@ -15,7 +15,7 @@ import sys
 
 import numpy as np
 
-from netlist_text import NetlistError, gain_code, join_continuations, read_netlist
+from netlist_text import NetlistError, gain_code, join_continuations, printed_bias_code, read_netlist
 
 # Each cut moves one terminal of the selected devices onto a probe node, joined to the old
 # node by a 0 V source (voltage injection) with a current source on the old, driving side.
@@ -212,19 +212,6 @@ def run_deck(folder, deck_text, name="loops"):
         raise LoopError(f"ngspice failed, see {log_path}")
     return result.stdout
 
-
-def printed_bias_code(output):
-    """The code that the bias search of benches/include/bias.spice printed."""
-    found = re.findall(r"^bias_code = (\S+)\s*$", output, re.MULTILINE)
-    if len(found) != 1:
-        raise LoopError(f"expected one 'bias_code = ' line, found {len(found)}")
-    try:
-        code = int(found[0])
-    except ValueError:
-        raise LoopError(f"bias_code = {found[0]} is not a code") from None
-    if not 0 <= code <= 15:
-        raise LoopError(f"bias_code = {code} is out of range")
-    return code
 
 
 NODE_VALUE = re.compile(r"^([A-Za-z0-9_.\[\]]+) = (\S+)$")

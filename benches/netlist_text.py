@@ -1,4 +1,4 @@
-"""Netlist text with its .include lines expanded, for benches that edit or read a copy, and the run's gain code."""
+"""Netlist text with its .include lines expanded, for benches that edit or read a copy, and the run's codes."""
 
 import os
 import re
@@ -52,3 +52,17 @@ def gain_code(environment):
     if value not in (0, 1, 2, 3):
         raise NetlistError(f"gain code {text!r} is not one of 0 to 3")
     return int(value)
+
+
+def printed_bias_code(output):
+    """The code that the bias search of benches/include/bias.spice printed."""
+    found = re.findall(r"^bias_code = (\S+)\s*$", output, re.MULTILINE)
+    if len(found) != 1:
+        raise NetlistError(f"expected one 'bias_code = ' line, found {len(found)}")
+    try:
+        code = int(found[0])
+    except ValueError:
+        raise NetlistError(f"bias_code = {found[0]} is not a code") from None
+    if not 0 <= code <= 15:
+        raise NetlistError(f"bias_code = {code} is out of range")
+    return code

@@ -4,12 +4,19 @@ import math
 import os
 import re
 import subprocess
+import sys
 
 import numpy as np
 
 from trim.ngspice import ERROR_MARKERS as SESSION_ERRORS, KIT_SETTINGS
 
 from . import fit
+
+BENCHES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches")
+if BENCHES not in sys.path:
+    sys.path.insert(0, BENCHES)
+
+from netlist_text import NetlistError, printed_bias_code  # noqa: E402
 
 MODEL_FOLDER = os.path.dirname(os.path.abspath(__file__))
 MODULES = ("ref", "conveyor", "tia", "buf")
@@ -295,16 +302,12 @@ xelb txb rxb electrode
 """
 
 
-def printed_code(output):
-    """The bias code that benches/include/bias.spice printed."""
-    value = printed(output, "bias_code")
-    if value != int(value) or not 0 <= value <= 15:
-        raise BenchError(f"bias_code = {value} is not a code")
-    return int(value)
-
-
 def trimmed_code(folder, header, netlist, root):
-    return printed_code(ngspice(folder, "search", SEARCH_DECK.format(header=header, netlist=netlist, root=root)))
+    output = ngspice(folder, "search", SEARCH_DECK.format(header=header, netlist=netlist, root=root))
+    try:
+        return printed_bias_code(output)
+    except NetlistError as error:
+        raise BenchError(f"bias search: {error}") from None
 
 
 def peak_current(folder, root):

@@ -14,10 +14,8 @@ from .bench import MODEL_FOLDER, MODULES, BenchError, model_lines, ngspice, star
 from . import fit
 
 ROOT = os.path.dirname(MODEL_FOLDER)
-BENCHES = os.path.join(ROOT, "benches")
-if BENCHES not in sys.path:
-    sys.path.insert(0, BENCHES)
 
+# benches/ is on the path through model.bench
 import spectrum  # noqa: E402
 from spectrum import SpectrumError  # noqa: E402
 from trim.search import TrimError, projected, rejection_db, search_balance  # noqa: E402

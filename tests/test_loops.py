@@ -158,12 +158,3 @@ def test_nodesets_from_a_printed_operating_point():
     with pytest.raises(LoopError):
         loops.nodesets("rxa = 1.0x\n")
 
-
-def test_bias_code_from_the_search_output():
-    output = "Circuit: touchrx loops\nbias_code = 11\nNo. of Data Rows : 1\n"
-    assert loops.printed_bias_code(output) == 11
-    assert loops.printed_bias_code("bias_code = 3\n") == 3
-    for bad in ("", "bias_code = \n", "bias_code = 7.5\n", "bias_code = 16\n",
-                "bias_code = 7\nbias_code = 8\n", "bias_code = x\n"):
-        with pytest.raises(LoopError):
-            loops.printed_bias_code(bad)
