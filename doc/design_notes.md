@@ -225,6 +225,15 @@ With one conveyor sensed the supply bench reads 22.2 dB at tt (sense_code 1, com
 extracted core), because whatever moves X now reaches the output through one electrode with
 nothing to cancel it.
 
+**Common-mode dip at a sense change.** The modechange bench holds its rows (X within
+6.6 mV of vref, outputs back within 1% in 0.22 us at worst), but its waveform at tt shows both
+outputs dropping together from 1.09 to 0.80 V for about 0.2 us when sense_b falls, and rising
+by 35 mV when it returns, while the differential output moves by at most 15 mV (scratch copy
+of the bench's deck with its waveforms written out, commit 9a9f71e, extracted core). The
+likely cause is the charge of the 80/0.3 steering switches' channels reaching zp and zn
+together, which the TIA's common-mode loop then removes. This was not traced further. The
+controller should not sample within 1 us of a sense change.
+
 **Supply rejection with one conveyor sensed.** The row asks for 60 dB with B off, as with
 both conveyors on. It is not met, and three attempts are recorded here.
 
