@@ -32,7 +32,9 @@ The core (both conveyors, their Z mirrors, the sense steering switches and the b
 array) is drawn in Magic and every channel bench simulates its extracted netlist, with the
 other blocks from their schematics. Every figure below is from the CI run of `.ci/run` on a
 fresh clone of commit 9a9f71e (`signoff run` on signoff/core.toml, crossings.toml and
-touchrx.toml) and comes from the extracted core unless it says model. The schematic alone
+touchrx.toml) and comes from the extracted core unless it says model. A second CI run, on
+commit a6e81b6 after a fix to the decks' bias search for parts that trim to code 0, gave
+identical values in every configuration. The schematic alone
 was last run over every bench on commit d2d11e1, before the modes, and is not repeated
 here. doc/datasheet.md gives every row of the 9a9f71e run. The tt column is at 1.8 V and
 27 C; the worst corner is over tt, ss (1.71 V, -20 C, slow devices, high res and cap) and ff
@@ -201,7 +203,7 @@ libngspice, OpenVAF, xschem, Magic, Netgen and KLayout, with the SKY130 kit unde
 Python 3 needs numpy, matplotlib and pytest, and `$PYTHON_EXE` (default /opt/eda/bin/python3)
 needs KLayout's module for the layout plot. `.ci/run` installs the packages and runs the
 whole check. On 8 cores it took 1,401 s (23 minutes) for `make clean` and `make test`, in
-a fresh clone of commit 9a9f71e with an empty HOME, against an aim of 30 minutes. The
+a fresh clone of commit 9a9f71e with an empty HOME, against an aim of 30 minutes (1,568 s on commit a6e81b6). The
 netlists, the drawn core and its merged extraction took about half a minute, and the
 configurations about 2 minutes (core), 1.5 minutes (crossings) and 21 minutes (touchrx, of
 which the spec check took 1,141 s and the three planted circuit faults 96 s). The 120 reject
