@@ -168,7 +168,7 @@ with its plots. `make datasheet RUN="..."` builds its table and plots from a fin
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | rxa, rxb | analog | RX electrodes, held at vref (0.58 vdd) by the X followers |
-| outp, outn | analog out | Buffered differential output, common mode near 1.25 V, each into 250 ohm and 2 pF |
+| outp, outn | analog out | Buffered differential output, each into 250 ohm and 2 pF, common mode at vcm (0.3 vdd) plus one source-gate voltage of the followers, which is near 1.25 V at the slow, cold corner and well below that at typical and at fast, hot corners |
 | ibias_mon | analog out | 10 uA copy of the reference current, sinking, measured with the pin at 0.9 V |
 | en | digital in | 1 powers the channel, 0 turns every bias current off |
 | settle | digital in | 1 clears the high-pass servo state |

@@ -42,7 +42,7 @@ a second-order high-pass DC servo. The buffer is a pair of pfet_01v8_lvt source 
 |---|---|---|
 | vdd, vss | supply | Supply and ground |
 | rxa, rxb | analog | RX electrodes, held at vref by the X followers |
-| outp, outn | analog out | Buffered differential output, common mode near 1.25 V |
+| outp, outn | analog out | Buffered differential output, common mode at vcm (0.3 vdd) plus one source-gate voltage of the followers, which is near 1.25 V at the slow, cold corner and well below that at typical and at fast, hot corners |
 | ibias_mon | analog out | Copy of the reference current, sinking, read with the pin held at 0.9 V |
 | en | digital in | 1 powers the channel, 0 turns every bias current off |
 | settle | digital in | 1 shorts the high-pass servo capacitors and clears the servo state |
